@@ -1,0 +1,74 @@
+# kiln-gate build: logic first; column targets follow below it
+
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+CELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v
+CELL_UDP := $(STDCELL)/verilog/sg13g2_udp.v
+
+LOGIC := build/logic
+RTL := rtl/kiln_control.sv
+
+.PHONY: all logic-cosim logic-netlist logic-bench logic-reset logic-test clean
+
+all: logic-cosim logic-netlist
+
+# logic
+
+# Icarus cannot parse the kit's whole cell file (edge paths with ifnone), so the one cell
+# the RTL instantiates is cut out of it.
+$(LOGIC)/sg13g2_slgcp_1.v: $(CELL_VERILOG)
+	@mkdir -p $(LOGIC)
+	{ echo '`timescale 1ns/10ps'; awk '/^module sg13g2_slgcp_1 /,/^endmodule/' $<; } > $@
+
+$(LOGIC)/sg13g2_stdcell.spice: $(CELL_SPICE)
+	@mkdir -p $(LOGIC)
+	ln -sf $< $@
+
+# The co-simulated build runs at a 1 ns precision. ngspice can step back by up to one time
+# point after Icarus has moved on, and Icarus's shim reports any step back longer than its
+# precision as an error, so a coarse precision keeps those benign step-backs quiet.
+$(LOGIC)/cosim/%: $(LOGIC)/%
+	@mkdir -p $(LOGIC)/cosim
+	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
+
+$(LOGIC)/cosim/kiln_control.sv: $(RTL)
+	@mkdir -p $(LOGIC)/cosim
+	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
+
+$(LOGIC)/cosim/sg13g2_udp.v: $(CELL_UDP)
+	@mkdir -p $(LOGIC)/cosim
+	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
+
+$(LOGIC)/kiln_control.vvp: $(LOGIC)/cosim/kiln_control.sv $(LOGIC)/cosim/sg13g2_slgcp_1.v $(LOGIC)/cosim/sg13g2_udp.v
+	iverilog -g2012 -s kiln_control -o $@ $^
+
+logic-cosim: $(LOGIC)/kiln_control.vvp $(LOGIC)/sg13g2_stdcell.spice
+
+$(LOGIC)/kiln_control_cells.v: $(RTL) tools/logic_synth.tcl
+	@mkdir -p $(LOGIC)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(LOGIC) yosys -q -l $(LOGIC)/yosys.log -c tools/logic_synth.tcl
+
+$(LOGIC)/kiln_logic_cells.sp: $(LOGIC)/kiln_control_cells.v tools/verilog_to_spice.py $(LOGIC)/sg13g2_stdcell.spice
+	python3 tools/verilog_to_spice.py $< $(CELL_SPICE) $@
+
+logic-netlist: $(LOGIC)/kiln_logic_cells.sp
+
+$(LOGIC)/kiln_control_tb.vvp: tests/logic/kiln_control_tb.sv $(RTL) $(LOGIC)/sg13g2_slgcp_1.v
+	iverilog -g2012 -s kiln_control_tb -o $@ $< $(RTL) $(LOGIC)/sg13g2_slgcp_1.v $(CELL_UDP)
+
+$(LOGIC)/kiln_control_reset_tb.vvp: tests/logic/kiln_control_reset_tb.sv $(RTL) $(LOGIC)/sg13g2_slgcp_1.v
+	iverilog -g2012 -s kiln_control_reset_tb -o $@ $< $(RTL) $(LOGIC)/sg13g2_slgcp_1.v $(CELL_UDP)
+
+logic-bench: $(LOGIC)/kiln_control_tb.vvp
+	vvp -n $<
+
+logic-reset: $(LOGIC)/kiln_control_reset_tb.vvp
+	vvp -n $<
+
+logic-test:
+	python3 -m pytest -q tests/test_verilog_to_spice.py
+
+clean:
+	rm -rf build/logic

@@ -1,0 +1,161 @@
+kiln_sense_amp bench: bitline levels, decision offset and read margin
+.include ../cells/kiln_sense_amp.sp
+
+* supplies
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* reference, 0.7 vdd through the bench's source impedance
+vvref vref_src 0 {0.7*vdd}
+rvref vref_src vref 1k
+
+* read clocks, one 20 ns read a cycle: precharge, then select and sense
+vpre pre_src 0 pulse({vdd} 0 0 50p 50p 9.95n 20n)
+rpre pre_src pre_b 1k
+* select in cycles 0 to 3 only
+vrsel rsel_src 0 pwl(0 0 10n 0 10.05n {vdd} 19.95n {vdd} 20n 0 30n 0 30.05n {vdd} 39.95n {vdd} 40n 0
++ 50n 0 50.05n {vdd} 59.95n {vdd} 60n 0 70n 0 70.05n {vdd} 79.95n {vdd} 80n 0)
+rrsel rsel_src rsel 1k
+vsae sae_src 0 pulse(0 {vdd} 15n 50p 50p 4.9n 20n)
+rsae sae_src sae 1k
+
+* storage node written during the precharge clock
+vwr wr_src 0 pulse(0 {vdd} 1n 50p 50p 7n 20n)
+rwr wr_src wr 1k
+vwrb wrb_src 0 pulse({vdd} 0 1n 50p 50p 7n 20n)
+rwrb wrb_src wr_b 1k
+* cycles 0 to 3: empty, hit, empty drooped 300 mV, hit risen 100 mV
+vlevel level_src 0 pwl(
++ 0n {vdd} 19.9n {vdd}
++ 20n 0 39.9n 0
++ 40n {vdd-0.3} 59.9n {vdd-0.3}
++ 60n 0.1 79.9n 0.1
++ 80n {vdd} 500n {vdd}
++ )
+rlevel level_src level 1k
+xwn level wr mem vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwp level wr_b mem vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pixel storage and select
+xcm mem vss cap_cmim w=5.77u l=5.77u
+* 1u/0.13u: 0.15u leaves 153 mV of hit margin at ss_cold because sharing stalls near the cutoff
+xsel mem rsel bl vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bitline
+xcbl bl vss cparasitic c=30f
+
+* Cycles 4 to 24 set the bitline to vref -30 mV to +30 mV in 3 mV steps through a switch that opens
+* 1 ns before sae. The select device cannot do it, because it cuts off near vdd minus its threshold.
+vset set_src 0 pulse(0 {vdd} 90.5n 50p 50p 3.45n 20n)
+rset set_src set 1k
+vsetb setb_src 0 pulse({vdd} 0 90.5n 50p 50p 3.45n 20n)
+rsetb setb_src set_b 1k
+vbllevel bllevel_src 0 pwl(0 {0.7*vdd} 79.9n {0.7*vdd}
++ 80n {0.7*vdd-0.030} 99.9n {0.7*vdd-0.030}
++ 100n {0.7*vdd-0.027} 119.9n {0.7*vdd-0.027}
++ 120n {0.7*vdd-0.024} 139.9n {0.7*vdd-0.024}
++ 140n {0.7*vdd-0.021} 159.9n {0.7*vdd-0.021}
++ 160n {0.7*vdd-0.018} 179.9n {0.7*vdd-0.018}
++ 180n {0.7*vdd-0.015} 199.9n {0.7*vdd-0.015}
++ 200n {0.7*vdd-0.012} 219.9n {0.7*vdd-0.012}
++ 220n {0.7*vdd-0.009} 239.9n {0.7*vdd-0.009}
++ 240n {0.7*vdd-0.006} 259.9n {0.7*vdd-0.006}
++ 260n {0.7*vdd-0.003} 279.9n {0.7*vdd-0.003}
++ 280n {0.7*vdd+0.000} 299.9n {0.7*vdd+0.000}
++ 300n {0.7*vdd+0.003} 319.9n {0.7*vdd+0.003}
++ 320n {0.7*vdd+0.006} 339.9n {0.7*vdd+0.006}
++ 340n {0.7*vdd+0.009} 359.9n {0.7*vdd+0.009}
++ 360n {0.7*vdd+0.012} 379.9n {0.7*vdd+0.012}
++ 380n {0.7*vdd+0.015} 399.9n {0.7*vdd+0.015}
++ 400n {0.7*vdd+0.018} 419.9n {0.7*vdd+0.018}
++ 420n {0.7*vdd+0.021} 439.9n {0.7*vdd+0.021}
++ 440n {0.7*vdd+0.024} 459.9n {0.7*vdd+0.024}
++ 460n {0.7*vdd+0.027} 479.9n {0.7*vdd+0.027}
++ 480n {0.7*vdd+0.030} 499.9n {0.7*vdd+0.030}
++ )
+rbllevel bllevel_src bllevel 1k
+xsn bllevel set bl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsp bllevel set_b bl vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xsa bl pre_b sae vref hit vdd vss kiln_sense_amp
+
+* next stage: a logic input
+xln hit_b hit vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlp hit_b hit vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xchit hit vss cparasitic c=2f
+
+.csparam vdd_now = {vdd}
+
+.save v(bl) v(vref) v(hit) v(sae) v(mem)
+.tran 50p 500n
+
+.control
+run
+let half = vdd_now / 2
+
+* bitline level just before sae, against vref, and the decision latched on hit
+let ncyc = 25
+let dv = vector(ncyc)
+let dec = vector(ncyc)
+let k = 0
+while k lt ncyc
+  let tb = k*20n + 14.9n
+  let th = k*20n + 19.5n
+  meas tran blk find v(bl) at=$&tb
+  meas tran vrk find v(vref) at=$&tb
+  meas tran hk find v(hit) at=$&th
+  let dv[k] = blk - vrk
+  let dec[k] = hk gt half
+  let k = k + 1
+end
+
+* main cases must decide empty, hit, empty, hit
+let errors = dec[0] + (1 - dec[1]) + dec[2] + (1 - dec[3])
+
+* offset: first swept level that reads empty after one that reads hit
+let offset = 1
+let found = 0
+let k = 5
+while k lt ncyc
+  if found eq 0
+    if dec[k] eq 0
+      if dec[k-1] eq 1
+        let offset = (dv[k] + dv[k-1]) / 2
+        let step = dv[k] - dv[k-1]
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+let bracket = found * (dec[4] eq 1) * (dec[ncyc-1] eq 0)
+
+let bl_empty = dv[2] + 0.7*vdd_now
+let bl_hit = dv[3] + 0.7*vdd_now
+let margin_empty = dv[2] - offset
+let margin_hit = offset - dv[3]
+let margin = margin_empty
+if margin_hit lt margin
+  let margin = margin_hit
+end
+
+meas tran decide_time trig v(sae) val=$&half rise=4 targ v(hit) val=$&half td=60n rise=1
+
+echo "bl_empty_droop_v = $&bl_empty"
+echo "bl_hit_risen_v = $&bl_hit"
+echo "decision_errors = $&errors"
+echo "offset_bracketed = $&bracket"
+let offset_mv = offset * 1000
+let step_mv = step * 1000
+let margin_empty_mv = margin_empty * 1000
+let margin_hit_mv = margin_hit * 1000
+let margin_mv = margin * 1000
+let decide_ns = decide_time * 1e9
+echo "offset_mv = $&offset_mv"
+echo "offset_step_mv = $&step_mv"
+echo "margin_empty_mv = $&margin_empty_mv"
+echo "margin_hit_mv = $&margin_hit_mv"
+echo "margin_mv = $&margin_mv"
+echo "decide_ns = $&decide_ns"
+.endc
+.end

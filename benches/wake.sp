@@ -1,0 +1,71 @@
+kiln-gate wake: power-down in a window, then wake-up to a trimmed gate edge
+.include ../cells/kiln_column.sp
+.include spad.sp
+.include logic_cosim.sp
+
+.param phase=0
+.param t_cal=30n t_frame=1700n t_pd=1808n t_wake=2100n
+
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vanode anode 0 -12
+iref vdd iref 10u
+riref vdd iref 10meg
+vvref vref_s 0 {0.7*vdd}
+rvref vref_s vref 1k
+
+* ports through 200 Ohm; ref is exactly 5.0 ns after trig at the source
+* clk 100 MHz as a digital event stream into the co-simulated logic, rising every 10 ns
+vclkctl clkctl 0 1
+aclk clkctl d_clk clock100
+.model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase={180-36*phase} rise_delay=10p fall_delay=10p)
+* reset falls after time zero, so the co-simulated flops on ref see an edge
+vrst rst_s 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0 14.95n 0 15.05n {vdd})
+rrst rst_s rst_n 200
+vcal cal_s 0 pwl(0 0 {t_cal-0.05n} 0 {t_cal+0.05n} {vdd} {t_cal+19.95n} {vdd} {t_cal+20.05n} 0)
+rcal cal_s cal 200
+vframe frame_s 0 pwl(0 0 {t_frame-0.05n} 0 {t_frame+0.05n} {vdd} {t_frame+19.95n} {vdd} {t_frame+20.05n} 0
++ {t_wake+9.95n} 0 {t_wake+10.05n} {vdd} {t_wake+29.95n} {vdd} {t_wake+30.05n} 0)
+rframe frame_s frame 200
+vread read 0 0
+* pd rises 8 ns into a window and falls 300 ns later; a new frame follows at once
+vpd pd_s 0 pwl(0 0 {t_pd-0.05n} 0 {t_pd+0.05n} {vdd} {t_wake-0.05n} {vdd} {t_wake+0.05n} 0)
+rpd pd_s pd 200
+vtrig trig_s 0 pulse(0 {vdd} 50n 0.1n 0.1n 5n 50n)
+rtrig trig_s trig 200
+vref ref_s 0 pulse(0 {vdd} 55n 0.1n 0.1n 5n 50n)
+rref ref_s ref 200
+
+xcol cath0 cath1 cath2 cath3 cath4 cath5 cath6 cath7 trig ref iref vref
++ code0 code1 code2 code3 code4 code5 en pd rst_n rst_b pre_b sae
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 hit samp win vdd vddh 0 kiln_column
+xlogic d_clk rst_n cal read frame pd ref samp hit win code0 code1 code2 code3 code4 code5
++ en rst_b pre_b rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 sae dout dvalid busy cal_err vdd 0 kiln_logic_core
+xw_dout dout 0 cparasitic c=10f
+xw_dvalid dvalid 0 cparasitic c=10f
+xw_busy busy 0 cparasitic c=10f
+xw_err cal_err 0 cparasitic c=10f
+
+xspad0 cath0 anode 0 spad
+xspad1 cath1 anode 0 spad
+xspad2 cath2 anode 0 spad
+xspad3 cath3 anode 0 spad
+xspad4 cath4 anode 0 spad
+xspad5 cath5 anode 0 spad
+xspad6 cath6 anode 0 spad
+xspad7 cath7 anode 0 spad
+
+.tran 1n 3200n
+
+* pd closes the window in flight
+.meas tran cath7_after_pd find v(cath7) at={t_pd+3n}
+.meas tran gate_after_pd find v(xcol.gate) at={t_pd+3n}
+
+.control
+save trig pd cath7
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt trig pd cath7
+.endc
+.end

@@ -1,0 +1,76 @@
+* kiln_pixel: gated SPAD front end with active recharge and a one-bit dynamic memory
+
+.subckt kiln_pixel cath vq arm_hb off_h vcas gate rst_b rsel bl vdd vddh vss
+
+* quench, arming, recharge, clamp, cascode
+* 0.5u x 4 x 11u (3 bends): about 150 kOhm typical, about 93 kOhm at bcs and 105 C
+xrq vq cath vss rhigh w=0.5u l=11u b=3
+* 2u/0.4u: arms about 27 fF to vddh well inside the 0.5 ns arm pulse at ss_cold
+xma cath arm_hb vddh vddh sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1u/0.4u: lifts the cathode from the passive level to vddh in well under 1 ns
+xmr cath rch_hb vddh vddh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.5u/0.45u: empties the cathode in about 0.5 ns at the end of the window
+xmc cath off_h vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1u/0.45u: same W/L as the vcas replica diode, so an armed pixel leaks the replica current at most
+xmk cath vcas sn vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sense inverter and keeper
+* 0.3u/0.13u: minimum logic, drives only the det latch and the keeper
+xinvn inv sn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvp inv sn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.15u/1u: a few uA, far below what the cascode sinks during an avalanche
+xkeep sn inv vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* det latch: detb = not(gate and clrb and (inv or det))
+* 0.3u/0.13u throughout: minimum logic, every load is a few fF inside the pixel
+xlng detb gate dl1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlnc dl1 clrb dl2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlni dl2 inv vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlnd dl2 det vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlpg detb gate vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlpc detb clrb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlpi dl3 inv vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlpd detb det dl3 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdetn det detb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdetp det detb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* hold-off: slow fall of d1b after det rises, fast rise when det clears
+* The long device hangs from d1b with its gate on vdd, so det sees only a small switch
+* and cannot kick d1b through a large gate. 0.15u/14u: about 4 ns at tt.
+xhol d1b vdd dhx vss sg13_lv_nmos w=0.15u l=14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/0.13u switch, and a pull-up that restores d1b within about 0.2 ns when det clears
+xhon dhx det vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhop d1b det vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.13u: sharpens the slow d1b edge for the shifter
+xrcn rch d1b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrcp rch d1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* pulse width: clrb falls slowly after rch rises and clears det, which ends the pulse
+* 0.15u/4u from clrb, gate on vdd as in the hold-off: about 1 ns of recharge at tt
+xpwl clrb vdd dpx vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/0.13u switch and pull-up, as in the hold-off
+xpwn dpx rch vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpwp clrb rch vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* recharge level shifter, static only while idle
+* 2u/0.45u against a 0.3u/2u load: MR's gate falls within about 0.5 ns at ss_cold with 1.08 V on the pull-down
+xlsn1 rch_hb rch vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1u/0.45u: only restores the idle state after the pulse
+xlsn2 rch_h d1b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlsp1 rch_hb rch_h vddh vddh sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlsp2 rch_h rch_hb vddh vddh sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* memory
+* 5.8u x 5.8u: about 50 fF
+xcm mem vss cap_cmim w=5.8u l=5.8u
+* 0.15u/1u: slow but low leakage, resets in a few ns within a three-clock frame reset
+xrst mem rst_b vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Gate device on the memory side. Next to vss, its channel charge kicks the floating
+* middle node below vss at every gate fall, and the det device then drains an empty mem.
+* 0.3u/0.13u each: empties 50 fF in about 1.5 ns, well inside det's 4 ns
+xsg mem gate stk vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsd stk det vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.15u/0.13u: minimum leakage from a precharged bitline into a stored hit
+xsel bl rsel mem vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+.ends kiln_pixel

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Wake-up time: from pd falling to the first gate edge within tolerance of 5.0 ns that later ones keep."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveform import WaveformError, column, crossings, read_table  # noqa: E402
+
+TARGET_NS = 5.0
+TOLERANCE_NS = 0.15
+
+
+def window_delays(time, trig, cathode, vdd, vddh, after=0.0):
+    """(trigger time, delay in ns) of each window after a moment: trig at vdd/2 to the cathode at vddh/2."""
+    arms = crossings(time, cathode, vddh / 2)
+    found = []
+    for start in crossings(time, trig, vdd / 2):
+        if start < after:
+            continue
+        edge = next((arm for arm in arms if start < arm < start + 15e-9), None)
+        if edge is not None:
+            found.append((start, (edge - start) * 1e9))
+    return found
+
+
+def wake_time_ns(delays, pd_fall):
+    """The first window from which every later one is within tolerance, measured to its edge."""
+    settled = None
+    for start, delay in delays:
+        if abs(delay - TARGET_NS) <= TOLERANCE_NS:
+            settled = settled or (start, delay)
+        else:
+            settled = None
+    if settled is None:
+        return float("nan")
+    return (settled[0] + settled[1] * 1e-9 - pd_fall) * 1e9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd, vddh = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
+    try:
+        table = read_table(folder / "wake.txt")
+        time = column(table, "time")
+        falls = crossings(time, column(table, "pd"), vdd / 2, rising=False)
+        if not falls:
+            raise WaveformError("pd never falls")
+        delays = window_delays(time, column(table, "trig"), column(table, "cath7"), vdd, vddh, falls[-1])
+    except WaveformError as error:
+        print(f"Error: {error}")
+        return 1
+    print(f"windows_after_wake = {len(delays)}")
+    if delays:
+        print(f"last_delay_ns = {delays[-1][1]:.6g}")
+    print(f"wake_ns = {wake_time_ns(delays, falls[-1]):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry gives the symptom, its cause and the fix, block by block.
+
+## Pixel
+
+**Recharge lost at ss_cold.** The cathode rose only to about 2.4 V and passive recharge finished the job, so the dead time was set by Rq. The recharge pulse lasted about 0.6 ns, while the level shifter's pull-down, a 1u/0.45u hv NMOS with 1.08 V on its gate at -40 C, needed longer than that to take MR's gate low. We widened the pull-down to 2u and lengthened the pulse to about 1 ns at tt with a longer pulse-width device.
+
+**Glitch on rch when gate fell.** With a photon 1 ns before the window ended, clearing det kicked d1b from 1.6 V down to 0.1 V and put a 0.5 V spike on rch, which half opened MR after the window and drew charge from vddh. The hold-off device was a 0.15u/16u NMOS with its gate on det, and its gate capacitance coupled every det edge into d1b. The long device now hangs from d1b with its gate on vdd, in series with a small switch driven by det, and the pulse-width stage is built the same way.
+
+**Dead time measured outside the window.** With the photon 2.4 ns after gate rose, the recharge at ss_cold came after gate fell, and the clamp then held the cathode, so the bench reported 47 ns. The photon in the dead-time case now arrives 0.9 ns after gate rises, which leaves room for the slowest hold-off inside the window.
+
+**Empty memory drooped with every window.** The retention bench at ff_hot (schematic) measured an empty mem 0.45 V below vdd after 10 us, and the stored hit had been driven below vss at the same rate, so the loss did not depend on the stored level. The stack had the gate device next to vss. Its channel charge kicked the floating node between the two devices about 0.2 V below vss at each gate fall, and the det device, with its gate at 0 V, then conducted from mem until that node recovered. With the gate device moved to the memory side, the same bench measured the empty mem 0.13 V below vdd.
+
+**Stored hit rises more than its budget (open).** After that change the retention bench at ff_hot (schematic) measured a stored hit at 0.15 V after 10 us, against a budget of 100 mV of rise, although both rows still read right. The bitline is held precharged through the exposure, so the select device leaks about 0.6 nA into a hit at 105 C, and each window adds a little charge through the gate device. A thick-oxide select device or a single det device in place of the stack would each remove one of the two terms; neither is taken yet.
+
+## Sense amplifier
+
+**Systematic offset of 40 mV from kickback.** The first cut had a 2u/0.13u tail and 4u/0.5u inputs, and the decision flipped 40 mV above vref at tt. As the tail pulled the pair's source node down, the input gate dragged the floating bitline down by about 230 mV within half a nanosecond, while the bench held vref stiff. We made the tail weak (0.5u/1u), halved the input gate area, and gave vref its own 25 fF behind 50 kOhm inside the cell, so both inputs take a like kick. The flip now sits within 2 mV of vref at tt, ss_cold and ff_hot, and moves by about 2 mV for every fF the bitline is off from 30 fF.
+
+**Offset sweep missed at the corners.** Setting the bitline near vref by charge sharing through the select device gave levels that moved by tens of mV between corners, because the select device cuts off near vdd minus its threshold and the share stalls there. The sweep levels now go onto the bitline through a bench switch that opens 1 ns before sae, in 3 mV steps around vref.
+
+**Hit margin short at ss_cold.** With the pixel's 0.15u/0.13u select device, a hit risen by 100 mV left the bitline at 0.60 V against a vref of 0.756 V, a margin of 153 mV. The share is still creeping when sae rises, because the select device runs out of overdrive as the bitline falls. A 1u/0.13u select device reaches 0.53 V and 227 mV of margin, so the sense amplifier bench uses that size.
+
+**Swept levels pulled up at ff_hot.** An empty storage node at vdd stayed connected through the select device during the sweep and pulled the bitline 35 mV above its set level. The select line is now pulsed only in the four storage cycles.
+
+## Control logic
+
+**Search stalled with an unknown acknowledge.** The first testbench held rst_n low from time zero, so no reset edge reached the flops clocked by ref, and the toggle handshake stayed unknown. The testbench now asserts reset with an edge, and the reset test checks every output before the first clock.
+
+**Yosys refused the power-down synchroniser.** A flop with both an asynchronous set (pd) and an asynchronous reset (rst_n) is two asynchronous loads, which the Slang front end does not map. Reset and pd now share one asynchronous set (reset looks like a power-down), which also makes the wake-up hold-off follow every reset.
+
+**Icarus could not read the kit's cell models.** The kit's Verilog file uses edge-sensitive paths with ifnone, which Icarus rejects. The build cuts the clock-gate cell out of the file and compiles that alone.
+
+## Gate generator, replica and sampler
+
+**DAC output current in the wrong ratio.** The first supply-current sweep (dac bench, tt, schematic) showed the binary weights delivering 0.92 down to 0.75 of their nominal share and the 100-unit fixed device only about 30 units' worth, so code 0 gave almost twice the code-32 delay. The 0.4u-wide units carry more current per micron than the wide devices because of the narrow-width threshold shift. Every DAC device is now drawn as fingers of the unit width (one device, ng = 2 to 100), and the same sweep measured a worst step of 0.001 LSB.
+
+**Operating point lost at code 0 and at ss_cold.** ngspice stopped with "timestep too small, trouble with node iref" when the bench drove iref from an ideal current source. At ss_cold the iref switch, a 4u/0.13u NMOS with 1.08 V on its gate and the pin near 0.55 V, could not pass 10 uA, so the source had nowhere to go. The switch is now 10u wide and the iref diode 16u/1u, which keeps the pin near 0.4 V. The gate_gen bench still needs `.option itl1=500` and a nodeset of 0.5 V on iref, and a column deck that feeds iref the same way will likely need them too.
+
+**Window latch in two states during the DC sweep.** The dac sweep jumped by 20 uA at a few codes because the window latch and the line found the set state as a second operating point. The dac bench holds rst_n low, which leaves the bias untouched and the latch clear.
+
+**Arming pulse lost at the fast codes.** The shifter chain swallows an arming pulse shorter than about 0.3 ns, so at code 63 arm_hb never fell and the cathode armed late through Rq alone. Stage 6 was made slower, and at the current sizes the pulse is 0.70 ns at code 32 (tt). It still vanishes at code 63 (tt), so the pulse needs a minimum width that does not scale with the trim (open).
+
+**Trim range misses ss_cold (open).** At code 32 the far-end cathode arms 4.61 ns after trig at tt, 3.72 ns at ff_hot and 9.79 ns at ss_cold (gate_gen bench, schematic). The line delay goes roughly as the starving current to the power of 1.45, not 1, and at ss_cold the DAC LSB current drops to 61 nA against 89 nA at tt (dac bench, supply current), because the iref mirror into the DAC reference runs with little drain voltage at 1.08 V. The delay also includes the time each ramp needs to reach the threshold of the next stage's unstarved device, which moves with the corner. Neither has been fixed.
+
+**Sampler decision lags the clock (open).** The sampler bench puts the decision point 69 ps after the clock edge at tt, 153 ps at ss_cold and 33 ps at ff_hot, against 35 ps. A mid-rail reference in place of the inverted data gave 76 ps at tt, and delaying the data through two inverters overshot to -60 ps, so both were dropped. At tt the replica's inverter falls about 75 ps after its cathode crosses half of vddh, which cancels most of the lag in the trim loop, but not at the corners.
