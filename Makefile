@@ -1,4 +1,4 @@
-# kiln-gate build: logic first; column targets follow below it
+# kiln-gate build: logic first, then the column, the stimulus and the tests
 
 PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -10,7 +10,7 @@ CELL_UDP := $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC := build/logic
 RTL := rtl/kiln_control.sv
 
-.PHONY: all logic-cosim logic-netlist logic-bench logic-reset logic-test clean
+.PHONY: all setup logic-cosim logic-netlist logic-bench logic-reset logic-test clean column stimulus test
 
 all: logic-cosim logic-netlist
 
@@ -29,7 +29,7 @@ $(LOGIC)/sg13g2_stdcell.spice: $(CELL_SPICE)
 # The co-simulated build runs at a 1 ns precision. ngspice can step back by up to one time
 # point after Icarus has moved on, and Icarus's shim reports any step back longer than its
 # precision as an error, so a coarse precision keeps those benign step-backs quiet.
-$(LOGIC)/cosim/%: $(LOGIC)/%
+$(LOGIC)/cosim/sg13g2_slgcp_1.v: $(LOGIC)/sg13g2_slgcp_1.v
 	@mkdir -p $(LOGIC)/cosim
 	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
 
@@ -72,3 +72,25 @@ logic-test:
 
 clean:
 	rm -rf build/logic
+
+# column
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+setup:
+	bash tools/setup.sh
+
+# the column capturing and reading two patterns at the typical corner
+column: setup all
+	signoff sim signoff/kiln_gate.toml column --corner tt --samples 0
+
+stimulus: tools/column_stimulus.py
+	python3 tools/column_stimulus.py
+
+# sign-off of every configuration, then the Python tests; the open items are printed either way
+test: setup all
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	python3 -m pytest -q tests || status=1; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
+	exit $$status

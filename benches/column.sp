@@ -1,6 +1,7 @@
 kiln-gate column: two eight-row patterns captured and read, logic co-simulated
 .include ../cells/kiln_column.sp
 .include spad.sp
+.include iref_source.sp
 .include logic_cosim.sp
 .include ../tests/cases/column_stimulus.sp
 
@@ -8,18 +9,19 @@ kiln-gate column: two eight-row patterns captured and read, logic co-simulated
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vanode anode 0 -12
-* the chip's bias block: 10 uA from vdd, 10 MOhm output resistance
-iref vdd iref 10u
-riref vdd iref 10meg
+* the chip's bias block, its reference branch on a supply of its own
+vddb vddb 0 {vdd}
+xiref iref vdd vddb iref_source
 vvref vref_s 0 {0.7*vdd}
 rvref vref_s vref 1k
 xw_vref vref 0 cparasitic c=20f
 
 * ports driven through 200 Ohm
-* clk 100 MHz as a digital event stream into the co-simulated logic, rising every 10 ns
+* clk 100 MHz as a digital event stream into the co-simulated logic, rising 1.3 ns after the
+* bench's 10 ns grid (plus phase), so no clock event lands on a source's corner
 vclkctl clkctl 0 1
 aclk clkctl d_clk clock100
-.model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p)
+.model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=133.2 rise_delay=10p fall_delay=10p)
 rrst rst_n_s rst_n 200
 rframe frame_s frame 200
 rread read_s read 200

@@ -15,7 +15,8 @@ rirs vdda irefs 10meg
 rir irefs iref 1k
 
 * controls through 1 kOhm
-vtrig trigs 0 pwl(0 0 1n 0 1.08n {vdd})
+* a second trigger edge at 9 ns falls inside the window and must be ignored
+vtrig trigs 0 pwl(0 0 1n 0 1.08n {vdd} 4n {vdd} 4.08n 0 9n 0 9.08n {vdd})
 rtrig trigs trig 1k
 vref refs 0 pwl(0 0 6n 0 6.08n {vdd})
 rref refs ref 1k
@@ -60,13 +61,13 @@ xrep vq arm_hb off_h vcas rep vdd vddh 0 kiln_replica
 xwrep rep 0 cparasitic c=27f
 xsamp rep ref samp vdd 0 kiln_sampler
 
-* The operating point needs more iterations than the default at code 0, and a start
-* value for the iref pin at ss_cold.
-.option itl1=500
-.nodeset v(iref)=0.5
+* At -40 C the nodes between off devices carry no junction conductance in the OSDI models,
+* and the operating point fails at ss_cold without a shunt. 1 TOhm to ground is far below
+* any leakage that matters here.
+.option rshunt=1e12
 
 .save v(trig) v(off_h) v(arm_hb) v(vq) v(gate) v(c7) v(rep) v(samp) v(win) v(vcas)
-.tran 20p 28n
+.tran 20p 30n
 
 .meas tran t_trig when v(trig)={vdd/2} rise=1
 .meas tran off_fall when v(off_h)={vddh/2} fall=1
@@ -81,6 +82,7 @@ xsamp rep ref samp vdd 0 kiln_sampler
 .meas tran rep_fall when v(rep)={vdd/2} fall=1
 .meas tran vcas_v find v(vcas) at=0.9n
 .meas tran samp_at_ref_v find v(samp) at=8n
+.meas tran second_trig_gate_v find v(gate) at=22n
 
 * figures
 .meas tran t_offh_fall_ns param='(off_fall-t_trig)*1e9'

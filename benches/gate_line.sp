@@ -1,13 +1,15 @@
 kiln-gate gate line: arming edge at each of the eight pixels, fixed code
 .include ../cells/kiln_column.sp
 .include spad.sp
+.include iref_source.sp
 
 .param code=32
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vanode anode 0 -12
-iref vdd iref 10u
-riref vdd iref 10meg
+* the chip's bias block, its reference branch on a supply of its own
+vddb vddb 0 {vdd}
+xiref iref vdd vddb iref_source
 vvref vref 0 {0.7*vdd}
 
 * fixed code and controls, through 1 kOhm

@@ -1,6 +1,7 @@
 kiln-gate trim: search co-simulated with the column, then the gate delay at the searched code
 .include ../cells/kiln_column.sp
 .include spad.sp
+.include iref_source.sp
 .include logic_cosim.sp
 
 * trig-to-clk phase in ns; the search must land the same at any phase
@@ -10,16 +11,18 @@ kiln-gate trim: search co-simulated with the column, then the gate delay at the 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vanode anode 0 -12
-iref vdd iref 10u
-riref vdd iref 10meg
+* the chip's bias block, its reference branch on a supply of its own
+vddb vddb 0 {vdd}
+xiref iref vdd vddb iref_source
 vvref vref_s 0 {0.7*vdd}
 rvref vref_s vref 1k
 
 * ports through 200 Ohm; ref is exactly 5.0 ns after trig at the source
-* clk 100 MHz as a digital event stream into the co-simulated logic, rising every 10 ns
+* clk 100 MHz as a digital event stream into the co-simulated logic, rising 1.3 ns after the
+* bench's 10 ns grid (plus phase), so no clock event lands on a source's corner
 vclkctl clkctl 0 1
 aclk clkctl d_clk clock100
-.model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase={180-36*phase} rise_delay=10p fall_delay=10p)
+.model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase={180-36*(phase+1.3)} rise_delay=10p fall_delay=10p)
 * reset falls after time zero, so the co-simulated flops on ref see an edge
 vrst rst_s 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0 14.95n 0 15.05n {vdd})
 rrst rst_s rst_n 200
@@ -46,15 +49,19 @@ xw_err cal_err 0 cparasitic c=10f
 
 xspad0 cath0 anode 0 spad
 xspad1 cath1 anode 0 spad
-xspad2 cath2 anode 0 spad
+* photons between arming and gate rising in the measured window must be stored (5.2, 5.45, 5.6 ns)
+vph2 ph2 0 pwl(0 0 {t_measure+5.2n} 0 {t_measure+5.3n} 1 {t_measure+5.5n} 1 {t_measure+5.6n} 0)
+vph4 ph4 0 pwl(0 0 {t_measure+5.45n} 0 {t_measure+5.55n} 1 {t_measure+5.75n} 1 {t_measure+5.85n} 0)
+vph6 ph6 0 pwl(0 0 {t_measure+5.6n} 0 {t_measure+5.7n} 1 {t_measure+5.9n} 1 {t_measure+6.0n} 0)
+xspad2 cath2 anode ph2 spad
 xspad3 cath3 anode 0 spad
-xspad4 cath4 anode 0 spad
+xspad4 cath4 anode ph4 spad
 xspad5 cath5 anode 0 spad
-xspad6 cath6 anode 0 spad
+xspad6 cath6 anode ph6 spad
 xspad7 cath7 anode 0 spad
 
 .save v(trig) v(ref) v(cath0) v(cath1) v(cath2) v(cath3) v(cath4) v(cath5) v(cath6) v(cath7) v(xcol.gate)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(busy) v(cal_err)
++ v(xcol.xstrip.xpix0.mem) v(xcol.xstrip.xpix2.mem) v(xcol.xpix4.mem) v(xcol.xpix6.mem) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(busy) v(cal_err)
 .tran 2n 2650n
 
 * searched code, read once the search is over
@@ -82,5 +89,10 @@ xspad7 cath7 anode 0 spad
 .meas tran t_gate when v(xcol.gate)='vdd/2' rise=1 td={t_measure}
 .meas tran ref_lag_ns param='(t_ref-t_trig)*1e9'
 .meas tran gate_delay_ns param='(t7-t_trig)*1e9'
+.meas tran mem0 find v(xcol.xstrip.xpix0.mem) at={t_measure+40n}
+.meas tran mem2 find v(xcol.xstrip.xpix2.mem) at={t_measure+40n}
+.meas tran mem4 find v(xcol.xpix4.mem) at={t_measure+40n}
+.meas tran mem6 find v(xcol.xpix6.mem) at={t_measure+40n}
+.meas tran early_photons_lost param='(mem2>vdd/2)+(mem4>vdd/2)+(mem6>vdd/2)+(mem0<vdd/2)'
 .meas tran arm_lead_ps param='(t_gate-max(max(max(t0,t1),max(t2,t3)),max(max(t4,t5),max(t6,t7))))*1e12'
 .end

@@ -1,24 +1,27 @@
 kiln-gate wake: power-down in a window, then wake-up to a trimmed gate edge
 .include ../cells/kiln_column.sp
 .include spad.sp
+.include iref_source.sp
 .include logic_cosim.sp
 
 .param phase=0
-.param t_cal=30n t_frame=1700n t_pd=1808n t_wake=2100n
+.param t_cal=30n t_frame=2500n t_pd=2658n t_wake=2958n
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vanode anode 0 -12
-iref vdd iref 10u
-riref vdd iref 10meg
+* the chip's bias block, its reference branch on a supply of its own
+vddb vddb 0 {vdd}
+xiref iref vdd vddb iref_source
 vvref vref_s 0 {0.7*vdd}
 rvref vref_s vref 1k
 
 * ports through 200 Ohm; ref is exactly 5.0 ns after trig at the source
-* clk 100 MHz as a digital event stream into the co-simulated logic, rising every 10 ns
+* clk 100 MHz as a digital event stream into the co-simulated logic, rising 1.3 ns after the
+* bench's 10 ns grid (plus phase), so no clock event lands on a source's corner
 vclkctl clkctl 0 1
 aclk clkctl d_clk clock100
-.model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase={180-36*phase} rise_delay=10p fall_delay=10p)
+.model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase={180-36*(phase+1.3)} rise_delay=10p fall_delay=10p)
 * reset falls after time zero, so the co-simulated flops on ref see an edge
 vrst rst_s 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0 14.95n 0 15.05n {vdd})
 rrst rst_s rst_n 200
@@ -55,17 +58,14 @@ xspad5 cath5 anode 0 spad
 xspad6 cath6 anode 0 spad
 xspad7 cath7 anode 0 spad
 
-.tran 1n 3200n
-
-* pd closes the window in flight
-.meas tran cath7_after_pd find v(cath7) at={t_pd+3n}
-.meas tran gate_after_pd find v(xcol.gate) at={t_pd+3n}
+.tran 2n 4000n
 
 .control
-save trig pd cath7
+save trig pd cath7 xcol.gate
 run
+let gate = v(xcol.gate)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt trig pd cath7
+wrdata wake.txt trig pd cath7 gate
 .endc
 .end

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, column, crossings, read_table  # noqa: E402
+from waveform import WaveformError, column, crossings, read_table, value_at  # noqa: E402
 
 TARGET_NS = 5.0
 TOLERANCE_NS = 0.15
@@ -44,13 +44,19 @@ def main():
     try:
         table = read_table(folder / "wake.txt")
         time = column(table, "time")
+        rises = crossings(time, column(table, "pd"), vdd / 2)
         falls = crossings(time, column(table, "pd"), vdd / 2, rising=False)
-        if not falls:
-            raise WaveformError("pd never falls")
+        if not rises or not falls:
+            raise WaveformError("pd never rises and falls")
         delays = window_delays(time, column(table, "trig"), column(table, "cath7"), vdd, vddh, falls[-1])
+        # pd closes a window in flight: 3 ns after pd rises the cathode is clamped and gate is low
+        closed_cathode = value_at(time, column(table, "cath7"), rises[0] + 3e-9)
+        closed_gate = value_at(time, column(table, "gate"), rises[0] + 3e-9)
     except WaveformError as error:
         print(f"Error: {error}")
         return 1
+    print(f"cath7_after_pd_v = {closed_cathode:.6g}")
+    print(f"gate_after_pd_v = {closed_gate:.6g}")
     print(f"windows_after_wake = {len(delays)}")
     if delays:
         print(f"last_delay_ns = {delays[-1][1]:.6g}")

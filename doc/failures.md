@@ -45,3 +45,19 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Trim range misses ss_cold (open).** At code 32 the far-end cathode arms 4.61 ns after trig at tt, 3.72 ns at ff_hot and 9.79 ns at ss_cold (gate_gen bench, schematic). The line delay goes roughly as the starving current to the power of 1.45, not 1, and at ss_cold the DAC LSB current drops to 61 nA against 89 nA at tt (dac bench, supply current), because the iref mirror into the DAC reference runs with little drain voltage at 1.08 V. The delay also includes the time each ramp needs to reach the threshold of the next stage's unstarved device, which moves with the corner. Neither has been fixed.
 
 **Sampler decision lags the clock (open).** The sampler bench puts the decision point 69 ps after the clock edge at tt, 153 ps at ss_cold and 33 ps at ff_hot, against 35 ps. A mid-rail reference in place of the inverted data gave 76 ps at tt, and delaying the data through two inverters overshot to -60 ps, so both were dropped. At tt the replica's inverter falls about 75 ps after its cathode crosses half of vddh, which cancels most of the lag in the trim loop, but not at the corners.
+
+**Bias mirrors in deep subthreshold.** The LSB loss at ss_cold came from the mirrors, not from drain headroom. The first cut biased 1u-long devices at 0.15 to 0.33 V of gate voltage, and a single-device sweep showed a 2.35u copy of a 6.6u/1u diode carrying 0.20 of the diode current at ss_cold instead of 0.36, while a copy with 1.2 V on its drain carried 1.8 times the diode current at ff_hot. Every bias device is now a number of fingers of one 0.5u/4u unit at about 1 uA, which sits at 0.43 V (tt) to 0.49 V (ss_cold). The DAC LSB now measures 96 nA at tt and 91 nA at ss_cold (dac bench, supply current, schematic).
+
+**Trim range closed at every corner.** The delay line is now five stages of a starved current discharging a MIM ramp, each followed by an inverter, so a stage takes about C x vdd/2 / I. The slow corner pairs the low vdd with the large MIM and the fast corner the reverse, so the trimmed stages hardly move with the corner. About 1.4 ns of the line does not scale with the current at ss_cold, so the DAC's fixed part went from 100 units to 70 to widen the span. The gate_gen bench (schematic) puts pixel 7's arming edge at 5.50 to 6.69 ns at code 0 and at 3.75 to 4.65 ns at code 63 over the five corners.
+
+**Delay collapsed with the switch on top.** With the input switch between the ramp and the starver, the ramp shared its charge with the long starver's channel at every input edge and the stages ran about five times too fast. The starver now sits on the ramp with the switch under it. Its channel charge still lifts the ramp by about 0.13 V at the input edge, which the stage sizes include.
+
+**DAC steps at ss_cold.** After the bias change, vbn sits near 0.5 V at ss_cold, which leaves the NMOS trim switches under 0.6 V of gate drive. The 2u switch of the top bit starved, and the dac bench measured a 47 to 48 step of 2.5 LSB there. The switches are now four times wider, and the worst step is 0.13 LSB at ss_cold and 0.38 LSB over eight mismatch samples at tt.
+
+**Arming pulse tied to the code.** The pulse end now comes from a stage starved straight from the iref pin, so its width no longer follows the code. arm_hb stays low for 0.65 ns (sf_cold, code 0) to 1.39 ns (fs_hot, code 63) on the gate_gen bench (schematic).
+
+**Operating point at -40 C.** With the iref switch in series with the pin, 1.08 V less the pin voltage could not pass 10 uA at ss_cold. The switch now sits under the diode and under every copy of it, and a small diode from the pin to vdd bounds the pin once the path is open. With an ideal 10 uA source and 10 MOhm on the pin, the operating point still failed at ss_cold, including with a nodeset, because nodes between off devices have no junction conductance in the OSDI models at -40 C. The gate_gen and dac benches now set rshunt=1e12 in place of the nodeset and itl1. With the column's PMOS mirror source on the pin, a deck of the gate generator alone finds its operating point at every corner (codes 0 and 32) through gmin stepping with no option. The ideal-source bench still failed once at ss_cold (code 16) with rshunt, so that case stays open.
+
+**Sampler decision lags the clock (still open).** Feeding the pair through one and two inverters (so both inputs are delayed) moved the decision to 76 ps before the edge at tt and 157 ps at ss_cold, and the data against its own signal through three inverters gave 66 ps and 146 ps after it. The crossing follows the slow edge of the replica output over 27 fF more than the inverter delays, so neither tracks the StrongARM's own lag. The cell is unchanged (69 ps at tt, 153 ps at ss_cold, sampler bench, schematic).
+
+**End-of-window order (open).** gate falls, then off_h rises 0.7 to 1.1 ns later and vq 0.3 ns after that, because both hv edges come from the same tap as gate and pass through the shifters and drivers. The order holds at every corner, but the gap is not the 0.5 ns of the timing table.
