@@ -53,7 +53,8 @@ README, each with the run that made it.
      - Each trial arms a capture after the DAC settles, the first ref decision is registered with a
        toggle and used only after the synchronised toggle, and no toggle within four trigger periods
        raises cal_err.
-     - trim bench at several trig-to-clk phases, logic bench cases with a missing and a late ref
+     - trim bench at four trig-to-clk phases (row gate_delay_phases), logic bench cases with a missing
+       and a late ref
    * - 6
      - Pixels stored hits during the read and the frame reset, so row 7 saw 2.8 more gates than row 0
        and a photon in a select cycle could pull the bitline through vref before sae.
@@ -110,15 +111,18 @@ against the design as built.
      - serious
      - det is set by the level of inv while gate is high, so an avalanche still present when gate rises
        is stored.
-     - dead_time bench, pixel bench
+     - trim bench fires photons 5.2, 5.45 and 5.6 ns after trig in the measured window (row
+       early_photons, every corner)
    * - 12
      - The search aligns the replica's inverter output, as it arrives at the sampler, with ref. Between
        that and pixel 7's cathode at 50% of vddh lie the cascode, the inverter and a return wire of
        about 180 um, so the cathode arms early by the readout delay.
      - moderate
-     - The return wire is in the column netlist and the trim bench measures pixel 7's cathode itself,
-       so any remaining difference shows in gate_delay at every corner.
-     - trim bench
+     - The return wire (27 fF) is in the column netlist, and the trim bench measures pixel 7's cathode
+       itself, so the readout delay, the inverter's trip point and the sampler's own lag all show in
+       gate_delay at every corner. A matched path on ref is not built, because the measured edge stays
+       inside the limit without it.
+     - trim bench (rows gate_delay, gate_delay_mismatch and gate_delay_phases)
    * - 13
      - A search cut short by a time-out or by pd could leave a trial code in place of the good code
        from before it, opening every later window about 500 ps early.

@@ -68,7 +68,54 @@ the top bit, each taking the sampler's decision only after a toggle handshake fr
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor-level netlists with junction areas and
+estimated wire loads, no layout yet), measured by the project's benches through `signoff sim` on
+2026-12-20 with the circuits of this commit. The worst value over the corners (and samples) a row
+names is given, with where it occurred. The strip is not drawn yet, so the rows that the
+specification asks of the extracted strip (dead time, retention) are met on the schematic only.
+
+| Row | Limit | Figure | Where | Bench |
+|---|---|---|---|---|
+| function_tt: two eight-row patterns captured and read, typical | 0 bits | 0 bits | tt | column |
+| function: the same at every corner | 0 bits | 0 bits | all five corners | column |
+| patterns: every corner under mismatch | 0 bits | 0 bits | 40 runs, 8 samples at each corner | column |
+| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.989 to 5.006 ns | sf_cold to ss_cold | trim |
+| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | FIGURE_MM | tt, 8 samples | trim |
+| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 497 ns | all five corners | wake |
+| gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 1.6 ps | tt, 8 samples | gate_line |
+| dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 6.01 ns | ss_cold | dead_time |
+| dead_time_stretch | at most 10 ns | 6.01 ns | ss_cold | dead_time |
+| retention: hit and empty read right after 10 us of gating | 0 bits | 0 bits | ff_hot | retention |
+| power_down: vdd and vddh in power-down | at most 2 uA | 3.50 uA (not met) | ff_hot | pd_current |
+| active_power: 20 MHz gates, 1 Mcps a pixel, a read a microsecond | at most 200 uW | 171 uW | tt | power |
+| rate_recovery, model_agreement | 3% | not built (model) | | |
+| logic_bench: self-checking RTL bench | 0 failures | 0 | RTL | logic_bench |
+| logic_reset: no unknown output after reset | 0 outputs | 0 | RTL | logic_reset |
+| logic_routed and slack at slow and fast corners | 0 and 0 ns | not built (flow) | | |
+
+The project adds rows of its own for cases from the design review: gate_delay_phases (the search
+at trig-to-clk phases of 2.5, 5.0 and 7.5 ns lands at 4.993 ns at tt, the same code as at phase 0)
+and early_photons (photons 5.2, 5.45 and 5.6 ns after trig, between arming and gate rising, are all
+stored at every corner measured). Other printed figures from the same runs:
+
+| Figure | Value | Where | Bench |
+|---|---|---|---|
+| Searched code | 12 (ff_hot), 18 (sf_cold), 19 (tt), 51 (ss_cold) | | trim |
+| Lead of arming over gate, worst pixel | 1.13 to 1.15 ns | tt, ff_hot, sf_cold | trim |
+| Worst bitline margin against vref | 365 mV | ss_cold | column |
+| sn's lowest level in an avalanche | 27 mV (ss_cold), 56 mV (ff_hot) | | dead_time |
+| det's width after an avalanche | 5.65 ns (ss_cold), 4.78 ns (ff_hot) | | dead_time |
+| vddh charge in the 10 ns after a window closing just after a photon | 10.3 fC | ff_hot | dead_time |
+| Cathode peak in the same 10 ns | 1.46 V (no re-arming) | ff_hot | dead_time |
+| Stored hit and empty node after 10 us | 0.154 V and 1.191 V | ff_hot | retention |
+| Power-down current of the control logic alone | 3.16 uA of the 3.50 uA | ff_hot | pd_current |
+| Sense amplifier offset, sigma | 7.0 mV | tt, 8 samples | sense_amp |
+| Sampler decision lag after its clock edge | 69 ps (tt), 153 ps (ss_cold) | | sampler |
+
+The gate_delay figure includes the sampler's lag, the replica's readout delay and the return wire,
+because the trim bench measures pixel 7's own cathode. The column bench runs in about 2.5 minutes
+at tt on one thread, against a budget of 90 s, and the power bench in about 27 minutes.
+
 
 ## Running it
 

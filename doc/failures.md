@@ -61,3 +61,17 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Sampler decision lags the clock (still open).** Feeding the pair through one and two inverters (so both inputs are delayed) moved the decision to 76 ps before the edge at tt and 157 ps at ss_cold, and the data against its own signal through three inverters gave 66 ps and 146 ps after it. The crossing follows the slow edge of the replica output over 27 fF more than the inverter delays, so neither tracks the StrongARM's own lag. The cell is unchanged (69 ps at tt, 153 ps at ss_cold, sampler bench, schematic).
 
 **End-of-window order (open).** gate falls, then off_h rises 0.7 to 1.1 ns later and vq 0.3 ns after that, because both hv edges come from the same tap as gate and pass through the shifters and drivers. The order holds at every corner, but the gap is not the 0.5 ns of the timing table.
+
+## Column and benches
+
+**Icarus shim reported time reversals.** With a 1 ns largest step the column bench printed "time reversal in Icarus Shim VPI" a few times a run, and every such line voids a run. ngspice can step back by up to one time point after the co-simulated logic has moved on, and the shim reports any step back longer than its tick, which was the 1 ps precision of the RTL. The co-simulation build now compiles copies of the RTL and the kit's cell models at a 1 ns precision (build/logic/cosim), so the shim's tick is 1 ns and the benign step-backs stay quiet. The RTL's own testbenches keep 1 ps.
+
+**Column run took 6 minutes at tt.** The deck stepped at most 0.1 ns, and every edge of the analog clock cost the whole column about fifteen time points, so an idle stretch of 50 ns took 650 points at about 30 ms each. The largest step is now 2 ns, KLU solves the matrix, and the co-simulated logic takes clk as a digital event stream (benches with the logic as library cells still drive clk through 200 Ohm with 100 ps edges). The column bench now takes about 2.5 minutes at tt, against the 90 s budget (open).
+
+**Search never started in co-simulation.** The trim bench kept code 32 with busy high. rst_n was low from time zero, so the flops clocked by ref never saw a reset edge and the acknowledge stayed unknown, which held en at X in Icarus. The benches now start rst_n high and pull it low at 2 ns.
+
+**Timestep too small with the clock on the bench's grid.** The trim bench stopped at phase 0 at tt and ss_cold ("timestep too small, cause unrecorded"), while the same bench at a 2.5 ns phase ran. The clock's events fell on the corners of the trig and ref sources. The clock now rises 1.3 ns after the bench's 10 ns grid, plus the phase under test, and rshunt=1e12 is set for every run.
+
+**Power-down current over its limit (open).** The pd_current bench (ff_hot, schematic) measured 3.50 uA against 2 uA. The column itself draws 0.34 uA from vdd and 6 nA from vddh, within its share of the budget. The control logic, 39 flip-flops and 200 gates of the kit's cells, leaks 3.16 uA at 105 C in the fast corner against the 0.5 uA the budget gave it. The code must be held through power-down, so the logic can't simply lose its supply. Fewer cells in the always-on part and a switched supply for the rest are the candidates.
+
+**Power bench too slow.** The active power bench holds the column and the logic as library cells (about 2,400 transistors) for 1.6 us with a free-running analog clock, about 140 ms a time point, and it had not finished after 30 minutes. Its time limit is now 90 minutes, so it runs in CI in parallel with the rest.
