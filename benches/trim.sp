@@ -6,6 +6,10 @@ kiln-gate trim: search co-simulated with the column, then the gate delay at the 
 
 * trig-to-clk phase in ns; the search must land the same at any phase
 .param phase=0
+
+* Some mismatch samples stopped with 'timestep too small' at the bias block's mirror node
+* during the search; a junction gmin of 10 pS carries them through.
+.option gmin=1e-11
 .param t_cal=30n t_frame=2500n t_measure=2600n
 
 vdd vdd 0 {vdd}

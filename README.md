@@ -80,7 +80,7 @@ specification asks of the extracted strip (dead time, retention) are met on the 
 | function: the same at every corner | 0 bits | 0 bits | all five corners | column |
 | patterns: every corner under mismatch | 0 bits | 0 bits | 40 runs, 8 samples at each corner | column |
 | gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.989 to 5.006 ns | sf_cold to ss_cold | trim |
-| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | FIGURE_MM | tt, 8 samples | trim |
+| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 4.971 to 4.993 ns in the samples that finish; sample 7 stops with 'timestep too small' (not met) | tt, 8 samples | trim |
 | wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 497 ns | all five corners | wake |
 | gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 1.6 ps | tt, 8 samples | gate_line |
 | dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 6.01 ns | ss_cold | dead_time |

@@ -75,3 +75,7 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Power-down current over its limit (open).** The pd_current bench (ff_hot, schematic) measured 3.50 uA against 2 uA. The column itself draws 0.34 uA from vdd and 6 nA from vddh, within its share of the budget. The control logic, 39 flip-flops and 200 gates of the kit's cells, leaks 3.16 uA at 105 C in the fast corner against the 0.5 uA the budget gave it. The code must be held through power-down, so the logic can't simply lose its supply. Fewer cells in the always-on part and a switched supply for the rest are the candidates.
 
 **Power bench too slow.** The active power bench holds the column and the logic as library cells (about 2,400 transistors) for 1.6 us with a free-running analog clock, about 140 ms a time point, and it had not finished after 30 minutes. Its time limit is now 90 minutes, so it runs in CI in parallel with the rest.
+
+**Mismatch samples of the trim bench stop (open).** Under mismatch at tt, ngspice stopped with "timestep too small" during the search in one or two of the eight samples, at the bias block's mirror node (xiref.bias) or at the ref port, while the other samples measured 4.971 to 4.993 ns. A 1 pF decoupling capacitor on the mirror node moved the failure from one sample to another, and a junction gmin of 10 pS in the trim deck carried sample 2 through but not sample 7 (node ref, 953 ns, just before a ref edge). The cause is not found yet, so the gate_delay_mismatch row stays open.
+
+**Trim bench slow at fs_hot.** The trim run at fs_hot took more than 20 minutes of one core, against 3 to 4 minutes at the other corners, and was cut by the bench's time limit. The limit is now 45 minutes; the cause of the slow stepping is not found yet.
