@@ -79,9 +79,9 @@ specification asks of the extracted strip (dead time, retention) are met on the 
 | function_tt: two eight-row patterns captured and read, typical | 0 bits | 0 bits | tt | column |
 | function: the same at every corner | 0 bits | 0 bits | all five corners | column |
 | patterns: every corner under mismatch | 0 bits | 0 bits | 40 runs, 8 samples at each corner | column |
-| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.989 to 5.006 ns | sf_cold to ss_cold | trim |
-| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 4.971 to 4.993 ns in the samples that finish; sample 7 stops with 'timestep too small' (not met) | tt, 8 samples | trim |
-| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 497 ns | all five corners | wake |
+| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.989 to 5.006 ns; the fs_hot run passes its 45-minute limit (not measured) | tt, ss_cold, ff_hot, sf_cold | trim |
+| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 4.971 to 4.994 ns in five samples; sample 7 stops with 'timestep too small' and samples 5 and 6 pass the time limit (not measured) | tt, 8 samples | trim |
+| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 497 ns; the sf_cold run stops with 'timestep too small' (not measured) | tt, ss_cold, ff_hot, fs_hot | wake |
 | gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 1.6 ps | tt, 8 samples | gate_line |
 | dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 6.01 ns | ss_cold | dead_time |
 | dead_time_stretch | at most 10 ns | 6.01 ns | ss_cold | dead_time |
@@ -96,7 +96,7 @@ specification asks of the extracted strip (dead time, retention) are met on the 
 The project adds rows of its own for cases from the design review: gate_delay_phases (the search
 at trig-to-clk phases of 2.5, 5.0 and 7.5 ns lands at 4.993 ns at tt, the same code as at phase 0)
 and early_photons (photons 5.2, 5.45 and 5.6 ns after trig, between arming and gate rising, are all
-stored at every corner measured). Other printed figures from the same runs:
+stored at tt, ss_cold, ff_hot and sf_cold). Other printed figures from the same runs:
 
 | Figure | Value | Where | Bench |
 |---|---|---|---|

@@ -78,4 +78,6 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Mismatch samples of the trim bench stop (open).** Under mismatch at tt, ngspice stopped with "timestep too small" during the search in one or two of the eight samples, at the bias block's mirror node (xiref.bias) or at the ref port, while the other samples measured 4.971 to 4.993 ns. A 1 pF decoupling capacitor on the mirror node moved the failure from one sample to another, and a junction gmin of 10 pS in the trim deck carried sample 2 through but not sample 7 (node ref, 953 ns, just before a ref edge). The cause is not found yet, so the gate_delay_mismatch row stays open.
 
-**Trim bench slow at fs_hot.** The trim run at fs_hot took more than 20 minutes of one core, against 3 to 4 minutes at the other corners, and was cut by the bench's time limit. The limit is now 45 minutes; the cause of the slow stepping is not found yet.
+**Trim bench slow at fs_hot (open).** The trim run at fs_hot took more than 20 minutes of one core, against 3 to 4 minutes at the other corners, and was cut by the bench's time limit. A run of the same deck stopped at 1.85 us went through in a few minutes, so the slow stepping comes later in the search. The limit is now 45 minutes; the cause is not found yet. Two of the eight mismatch samples at tt step just as slowly.
+
+**Wake run stops at sf_cold (open).** The wake bench at sf_cold stopped at 3.81 us with "timestep too small, cause unrecorded", after the decoupling capacitor went onto the bias block's mirror node; before that change the same corner ran through (497 ns) while tt and ss_cold stopped. These stops move from corner to corner with small changes of the bench, which points at the stepping around the co-simulated logic's events rather than at one node of the circuit.
