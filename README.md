@@ -114,7 +114,9 @@ stored at tt, ss_cold, ff_hot and sf_cold). Other printed figures from the same 
 
 The gate_delay figure includes the sampler's lag, the replica's readout delay and the return wire,
 because the trim bench measures pixel 7's own cathode. The column bench runs in about 2.5 minutes
-at tt on one thread, against a budget of 90 s, and the power bench in about 27 minutes.
+at tt on one thread, against a budget of 90 s, and the power bench in about 27 minutes. A whole
+`make test` on a clean clone took about 75 minutes on 8 cores (the spec check 69 minutes of it),
+against the 30 minutes that CI aims at; the trim runs that pass their 45-minute limit set that time.
 
 
 ## Running it
