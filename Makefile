@@ -30,14 +30,9 @@ $(LOGIC)/sg13g2_stdcell.spice: $(CELL_SPICE)
 # point after Icarus has moved on, and Icarus's shim reports any step back longer than its
 # precision as an error, so a coarse precision keeps those benign step-backs quiet.
 $(LOGIC)/cosim/sg13g2_slgcp_1.v: $(LOGIC)/sg13g2_slgcp_1.v
-	@mkdir -p $(LOGIC)/cosim
-	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
-
 $(LOGIC)/cosim/kiln_control.sv: $(RTL)
-	@mkdir -p $(LOGIC)/cosim
-	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
-
 $(LOGIC)/cosim/sg13g2_udp.v: $(CELL_UDP)
+$(LOGIC)/cosim/sg13g2_slgcp_1.v $(LOGIC)/cosim/kiln_control.sv $(LOGIC)/cosim/sg13g2_udp.v:
 	@mkdir -p $(LOGIC)/cosim
 	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
 
