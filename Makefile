@@ -8,7 +8,7 @@ CELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v
 CELL_UDP := $(STDCELL)/verilog/sg13g2_udp.v
 
 LOGIC := build/logic
-RTL := rtl/kiln_control.sv
+RTL := rtl/kiln_always_on.sv rtl/kiln_switched.sv rtl/kiln_control.sv
 
 .PHONY: all setup logic-cosim logic-netlist logic-bench logic-reset logic-test clean column stimulus test
 
@@ -18,9 +18,9 @@ all: logic-cosim logic-netlist
 
 # Icarus cannot parse the kit's whole cell file (edge paths with ifnone), so the one cell
 # the RTL instantiates is cut out of it.
-$(LOGIC)/sg13g2_slgcp_1.v: $(CELL_VERILOG)
+$(LOGIC)/sg13g2_lgcp_1.v: $(CELL_VERILOG)
 	@mkdir -p $(LOGIC)
-	{ echo '`timescale 1ns/10ps'; awk '/^module sg13g2_slgcp_1 /,/^endmodule/' $<; } > $@
+	{ echo '`timescale 1ns/10ps'; awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $<; } > $@
 
 $(LOGIC)/sg13g2_stdcell.spice: $(CELL_SPICE)
 	@mkdir -p $(LOGIC)
@@ -29,32 +29,43 @@ $(LOGIC)/sg13g2_stdcell.spice: $(CELL_SPICE)
 # The co-simulated build runs at a 1 ns precision. ngspice can step back by up to one time
 # point after Icarus has moved on, and Icarus's shim reports any step back longer than its
 # precision as an error, so a coarse precision keeps those benign step-backs quiet.
-$(LOGIC)/cosim/sg13g2_slgcp_1.v: $(LOGIC)/sg13g2_slgcp_1.v
-$(LOGIC)/cosim/kiln_control.sv: $(RTL)
-$(LOGIC)/cosim/sg13g2_udp.v: $(CELL_UDP)
-$(LOGIC)/cosim/sg13g2_slgcp_1.v $(LOGIC)/cosim/kiln_control.sv $(LOGIC)/cosim/sg13g2_udp.v:
+COSIM_SOURCES := $(addprefix $(LOGIC)/cosim/,$(notdir $(RTL)) sg13g2_lgcp_1.v sg13g2_udp.v)
+
+$(LOGIC)/cosim/%.sv: rtl/%.sv
 	@mkdir -p $(LOGIC)/cosim
 	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
 
-$(LOGIC)/kiln_control.vvp: $(LOGIC)/cosim/kiln_control.sv $(LOGIC)/cosim/sg13g2_slgcp_1.v $(LOGIC)/cosim/sg13g2_udp.v
+$(LOGIC)/cosim/sg13g2_lgcp_1.v: $(LOGIC)/sg13g2_lgcp_1.v
+$(LOGIC)/cosim/sg13g2_udp.v: $(CELL_UDP)
+$(LOGIC)/cosim/sg13g2_lgcp_1.v $(LOGIC)/cosim/sg13g2_udp.v:
+	@mkdir -p $(LOGIC)/cosim
+	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
+
+$(LOGIC)/kiln_control.vvp: $(COSIM_SOURCES)
 	iverilog -g2012 -s kiln_control -o $@ $^
 
 logic-cosim: $(LOGIC)/kiln_control.vvp $(LOGIC)/sg13g2_stdcell.spice
 
-$(LOGIC)/kiln_control_cells.v: $(RTL) tools/logic_synth.tcl
+# each power domain is synthesised as its own block
+$(LOGIC)/%_cells.v: rtl/%.sv tools/logic_synth.tcl
 	@mkdir -p $(LOGIC)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(LOGIC) yosys -q -l $(LOGIC)/yosys.log -c tools/logic_synth.tcl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(LOGIC) TOP=$* yosys -q -l $(LOGIC)/yosys_$*.log -c tools/logic_synth.tcl
 
-$(LOGIC)/kiln_logic_cells.sp: $(LOGIC)/kiln_control_cells.v tools/verilog_to_spice.py $(LOGIC)/sg13g2_stdcell.spice
-	python3 tools/verilog_to_spice.py $< $(CELL_SPICE) $@
+$(LOGIC)/kiln_logic_ao.sp: $(LOGIC)/kiln_always_on_cells.v tools/verilog_to_spice.py $(LOGIC)/sg13g2_stdcell.spice
+	python3 tools/verilog_to_spice.py $< $(CELL_SPICE) $@ --module kiln_always_on --subckt kiln_logic_ao
 
-logic-netlist: $(LOGIC)/kiln_logic_cells.sp
+$(LOGIC)/kiln_logic_sw.sp: $(LOGIC)/kiln_switched_cells.v tools/verilog_to_spice.py $(LOGIC)/sg13g2_stdcell.spice
+	python3 tools/verilog_to_spice.py $< $(CELL_SPICE) $@ --module kiln_switched --subckt kiln_logic_sw
 
-$(LOGIC)/kiln_control_tb.vvp: tests/logic/kiln_control_tb.sv $(RTL) $(LOGIC)/sg13g2_slgcp_1.v
-	iverilog -g2012 -s kiln_control_tb -o $@ $< $(RTL) $(LOGIC)/sg13g2_slgcp_1.v $(CELL_UDP)
+logic-netlist: $(LOGIC)/kiln_logic_ao.sp $(LOGIC)/kiln_logic_sw.sp
 
-$(LOGIC)/kiln_control_reset_tb.vvp: tests/logic/kiln_control_reset_tb.sv $(RTL) $(LOGIC)/sg13g2_slgcp_1.v
-	iverilog -g2012 -s kiln_control_reset_tb -o $@ $< $(RTL) $(LOGIC)/sg13g2_slgcp_1.v $(CELL_UDP)
+TB_SOURCES := $(RTL) $(LOGIC)/sg13g2_lgcp_1.v $(CELL_UDP)
+
+$(LOGIC)/kiln_control_tb.vvp: tests/logic/kiln_control_tb.sv $(TB_SOURCES)
+	iverilog -g2012 -s kiln_control_tb -o $@ $< $(TB_SOURCES)
+
+$(LOGIC)/kiln_control_reset_tb.vvp: tests/logic/kiln_control_reset_tb.sv $(TB_SOURCES)
+	iverilog -g2012 -s kiln_control_reset_tb -o $@ $< $(TB_SOURCES)
 
 logic-bench: $(LOGIC)/kiln_control_tb.vvp
 	vvp -n $<

@@ -1,19 +1,9 @@
 #!/usr/bin/env python3
-"""Write the Yosys gate-level netlist of kiln_control as the SPICE subcircuit kiln_logic."""
+"""Write a Yosys gate-level netlist of the control logic as a SPICE subcircuit."""
 
 import argparse
-import os
 import re
 import sys
-
-# kiln_logic port order, as the column decks instantiate it
-SUBCKT_PORTS = (
-    ["clk", "rst_n", "cal", "read", "frame", "pd", "ref", "samp", "hit", "win"]
-    + [f"code{i}" for i in range(6)]
-    + ["en", "rst_b", "pre_b"]
-    + [f"rsel{i}" for i in range(8)]
-    + ["sae", "dout", "dvalid", "busy", "cal_err", "vdd", "vss"]
-)
 
 SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
 
@@ -65,7 +55,7 @@ PIN = re.compile(r"\.(?P<pin>[A-Za-z_][A-Za-z0-9_]*)\s*\(\s*(?P<net>[^()]*?)\s*\
 KEYWORDS = {"module", "input", "output", "wire", "assign", "endmodule", "inout", "reg"}
 
 
-def parse_netlist(verilog_text, module):
+def module_body(verilog_text, module):
     text = strip_comments(verilog_text)
     start = re.search(rf"\bmodule\s+{re.escape(module)}\b", text)
     if not start:
@@ -73,7 +63,25 @@ def parse_netlist(verilog_text, module):
     end = text.find("endmodule", start.end())
     if end < 0:
         raise NetlistError(f"module {module} has no endmodule")
-    body = text[start.end():end]
+    return text[start.end():end]
+
+
+def parse_ports(verilog_text, module):
+    """Port order of the module header, bits as Yosys split them (code_0_ before code_1_)."""
+    body = module_body(verilog_text, module)
+    header = re.match(r"\s*\((?P<ports>.*?)\)\s*;", body, re.S)
+    if not header:
+        raise NetlistError(f"module {module} has no port list")
+    ports = [net_name(port) for port in header.group("ports").split(",") if port.strip()]
+    if not ports:
+        raise NetlistError(f"module {module} has no ports")
+    if len(set(ports)) != len(ports):
+        raise NetlistError(f"module {module} repeats a port name")
+    return ports
+
+
+def parse_netlist(verilog_text, module):
+    body = module_body(verilog_text, module)
     if re.search(r"^\s*assign\b", body, re.M):
         raise NetlistError("netlist holds assign statements; buffer them in synthesis")
     header_end = body.find(";")
@@ -95,8 +103,10 @@ def parse_netlist(verilog_text, module):
     return instances
 
 
-def to_spice(instances, cell_pins, subckt="kiln_logic"):
-    lines = [f".subckt {subckt} " + " ".join(SUBCKT_PORTS)]
+def to_spice(instances, cell_pins, ports, subckt):
+    if any(port in SUPPLY_PINS.values() for port in ports):
+        raise NetlistError("a logic port is named like a supply")
+    lines = [f".subckt {subckt} " + " ".join(ports + ["vdd", "vss"])]
     used = set()
     for cell, name, pins in instances:
         if cell not in cell_pins:
@@ -119,7 +129,7 @@ def to_spice(instances, cell_pins, subckt="kiln_logic"):
         lines.append(f"{instance} " + " ".join(nodes) + f" {cell}")
         for node in nodes:
             used.add(node)
-    missing = [port for port in SUBCKT_PORTS if port not in used and port not in ("vdd", "vss")]
+    missing = [port for port in ports if port not in used]
     if missing:
         raise NetlistError(f"ports with no connection: {missing}")
     lines.append(f".ends {subckt}")
@@ -131,21 +141,24 @@ def main(argv=None):
     parser.add_argument("verilog")
     parser.add_argument("library")
     parser.add_argument("output")
-    parser.add_argument("--module", default="kiln_control")
+    parser.add_argument("--module", required=True)
+    parser.add_argument("--subckt", required=True)
     args = parser.parse_args(argv)
     try:
         with open(args.verilog) as handle:
-            instances = parse_netlist(handle.read(), args.module)
+            text = handle.read()
+        ports = parse_ports(text, args.module)
+        instances = parse_netlist(text, args.module)
         with open(args.library) as handle:
             cell_pins = read_cell_pins(handle.read())
-        spice = to_spice(instances, cell_pins)
+        spice = to_spice(instances, cell_pins, ports, args.subckt)
     except (OSError, NetlistError) as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1
+    # The kit's cell library is left to the deck, which may hold more than one part.
     with open(args.output, "w") as handle:
-        handle.write("* kiln_logic: kiln_control on the kit's standard cells, "
+        handle.write(f"* {args.subckt}: {args.module} on the kit's standard cells, "
                      "written by tools/verilog_to_spice.py\n")
-        handle.write(f".include {os.path.abspath(args.library)}\n")
         handle.write(spice)
     return 0
 

@@ -21,6 +21,7 @@ module kiln_control_reset_tb;
     );
 
     integer unknown = 0;
+    bit clock_run = 1'b1;
 
     // one count per unknown output bit at each look
     task automatic look(input string when);
@@ -39,7 +40,7 @@ module kiln_control_reset_tb;
         #1 look("after reset, before any clock");
 
         fork
-            forever #5 clk = ~clk;
+            forever #5 if (clock_run || clk) clk = ~clk;
         join_none
         repeat (3) @(posedge clk);
         #1 look("during reset with the clock running");
@@ -47,6 +48,24 @@ module kiln_control_reset_tb;
         #1 look("just after release");
         repeat (5) @(posedge clk);
         #1 look("five clocks after release");
+        check_defaults();
+        repeat (5) @(posedge clk);
+        #1 look("with the switched part out of reset");
+        repeat (45) @(posedge clk);
+        #1 look("after the wake-up hold-off");
+        check_defaults();
+
+        // power-down with the clock stopped low in the same cycle, then the release
+        @(negedge clk) begin
+            pd = 1'b1;
+            clock_run = 1'b0;
+        end
+        #1 look("in power-down with no clock");
+        #100 pd = 1'b0;
+        #1 look("after pd falls with no clock");
+        clock_run = 1'b1;
+        repeat (60) @(posedge clk);
+        #1 look("after the wake-up from power-down");
         check_defaults();
 
         $display("unknown_outputs = %0d", unknown);

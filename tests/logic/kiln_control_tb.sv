@@ -23,7 +23,9 @@ module kiln_control_tb;
         .dout(dout), .dvalid(dvalid), .busy(busy), .cal_err(cal_err)
     );
 
-    always #5 clk = ~clk;
+    // clk can be stopped low, as a host may do in the cycle it raises pd
+    bit clk_run = 1'b1;
+    always #5 if (clk_run || clk) clk = ~clk;
 
     integer failures = 0;
 
@@ -91,6 +93,7 @@ module kiln_control_tb;
 
     // read sequence watch
     integer dvalid_count = 0;
+    integer rst_low_count = 0;
     logic [7:0] read_bits;
     always @(posedge clk) if (rst_n) begin
         if (dvalid) begin
@@ -101,6 +104,7 @@ module kiln_control_tb;
         check(!(rsel != 0 && !pre_b), "precharge during select");
         check(!(rsel != 0 && win), "row selected with a window in flight");
         check(!(rst_b == 1'b0 && en), "frame reset with expose high");
+        if (!rst_b) rst_low_count++;
     end
 
     // pd forces en low at once
@@ -164,23 +168,121 @@ module kiln_control_tb;
         check(!en, {label, ": expose still high after the read"});
     endtask
 
+    logic [5:0] code_before;
+    logic       err_before;
+    integer rst_low;
+    integer wake_clocks;
+    integer admitted_before;
+    request_t requests[3] = '{CAL, FRAME, READ};
+
+    // isolation levels while the switched part is off or in reset
+    task automatic check_isolated(input string label);
+        check(!en && rst_b && pre_b && rsel == 8'd0 && !sae && !dvalid && !dout && busy,
+              {label, ": outputs not at their power-down levels"});
+    endtask
+
+    // clocks counted from the last release of pd or rst_n
+    integer clocks_since_release = 0;
+    always @(posedge clk or posedge pd or negedge rst_n)
+        if (pd || !rst_n)
+            clocks_since_release = 0;
+        else
+            clocks_since_release++;
+
+    // the header closes on the first clock, the switched part leaves reset six clocks later
+    task automatic exit_sequence(input string label);
+        integer header_clock, release_clock;
+        header_clock = -1;
+        release_clock = -1;
+        while (release_clock < 0 && clocks_since_release < 40) begin
+            @(posedge clk);
+            #1;
+            if (header_clock < 0 && !dut.always_on.sleep) header_clock = clocks_since_release;
+            if (dut.always_on.sw_rst_n) release_clock = clocks_since_release;
+            if (release_clock < 0) check_isolated({label, ": exit"});
+        end
+        check(header_clock == 1, $sformatf("%s: header closed on clock %0d", label, header_clock));
+        check(release_clock == 7, $sformatf("%s: switched reset released on clock %0d", label, release_clock));
+    endtask
+
+    // busy from the release of pd to the end of the hold-off
+    task automatic wake_up(output integer clocks, input string label);
+        exit_sequence(label);
+        hold_off(clocks, label);
+    endtask
+
+    task automatic hold_off(output integer clocks, input string label);
+        while (busy && clocks_since_release < 60) begin
+            @(posedge clk);
+            #1;
+        end
+        clocks = clocks_since_release;
+        check(clocks <= 50, $sformatf("%s: busy high for %0d clocks after pd", label, clocks));
+        check(!en, {label, ": en high after the wake-up"});
+    endtask
+
+    // a request raised in power-down (or in the hold-off when late) is dropped: busy stays high
+    // through it, and neither the code, cal_err nor the column sees a job afterwards
+    task automatic request_in_pd(input request_t which, input bit late);
+        string label;
+        integer reads_before, rst_before;
+        if (late)
+            label = $sformatf("%s raised in the hold-off", which.name());
+        else
+            label = $sformatf("%s raised in pd", which.name());
+        code_before = code;
+        err_before = cal_err;
+        target_code = (code > 6'd31) ? 10.5 : 50.5;
+        pattern = 8'hff;
+        reads_before = dvalid_count;
+        rst_before = rst_low_count;
+        @(negedge clk) pd = 1'b1;
+        repeat (5) @(posedge clk);
+        if (!late) begin
+            check(busy, {label, ": busy low in pd"});
+            pulse(which, 1);
+            repeat (5) @(posedge clk);
+            @(negedge clk) pd = 1'b0;
+        end else begin
+            @(negedge clk) pd = 1'b0;
+            exit_sequence(label);
+            repeat (15) @(posedge clk);
+            check(busy, {label, ": busy low in the hold-off"});
+            pulse(which, 1);
+        end
+        if (late)
+            hold_off(wake_clocks, label);
+        else
+            wake_up(wake_clocks, label);
+        repeat (40) @(posedge clk);
+        check(!busy, {label, ": busy after the wake-up"});
+        check(code == code_before, $sformatf("%s: code %0d, expected %0d", label, code, code_before));
+        check(cal_err == err_before, {label, ": cal_err changed"});
+        check(!en, {label, ": exposure started"});
+        check(rst_low_count == rst_before, {label, ": memories reset"});
+        check(dvalid_count == reads_before, {label, ": read ran"});
+    endtask
+
     real phases[5]  = '{0.0, 1.3, 2.7, 4.1, 7.9};
     real targets[5] = '{20.5, 45.3, 3.7, 62.2, 31.5};
 
-    integer low_clocks;
-    logic [5:0] code_before;
-    integer rst_low;
 
     initial begin
         $timeformat(-9, 1, " ns", 10);
 
         // reset and power-up hold-off
         #1 rst_n = 1'b0;
+        #0.01 check_isolated("in reset, before any clock");
         repeat (3) @(posedge clk);
-        rst_n = 1'b1;
+        @(negedge clk) rst_n = 1'b1;
         check(!en, "en high after reset");
         check(code == 6'd32, "code not 32 after reset");
-        repeat (50) @(posedge clk);
+        exit_sequence("reset");
+        wait (!busy);
+        wake_clocks = clocks_since_release;
+        check(wake_clocks <= 50, $sformatf("reset: busy high for %0d clocks after the release", wake_clocks));
+        $display("wake_clocks_reset = %0d", wake_clocks);
+        repeat (2) @(posedge clk);
 
         // frame: three clocks of memory reset with en low, then expose
         rst_low = 0;
@@ -237,27 +339,92 @@ module kiln_control_tb;
         run_search(40.4, "search after a missing ref");
         check(!cal_err, "cal_err not cleared by a good search");
 
-        // pd during a search under exposure restores the code, then the hold-off keeps en low
+        // pd during a search under exposure: the code from before the search stays, the exposure
+        // is lost, and busy stays high until the hold-off ends
         pulse(FRAME, 1);
         wait_idle(100);
         code_before = code;
+        err_before = cal_err;
         target_code = 9.5;
         pulse(CAL, 1);
         repeat (60) @(posedge clk);
         check(code != code_before, "pd test: search had not moved the code");
-        pd = 1'b1;
+        @(negedge clk) pd = 1'b1;
+        #0.01 check_isolated("pd during search");
         repeat (2) @(posedge clk);
         check(code == code_before, $sformatf("pd during search: code %0d, expected %0d", code, code_before));
         repeat (20) @(posedge clk);
         check(code == code_before, "code not held through pd");
+        check_isolated("pd during search, 20 clocks on");
         @(negedge clk) pd = 1'b0;
-        low_clocks = 0;
-        while (!en && low_clocks < 200) begin
-            @(posedge clk);
-            #1 low_clocks++;
+        wake_up(wake_clocks, "pd during search");
+        $display("wake_clocks_pd = %0d", wake_clocks);
+        check(code == code_before, "pd during search: code changed by the wake-up");
+        check(cal_err == err_before, "pd during search: cal_err changed");
+        repeat (30) @(posedge clk);
+        check(!en && !busy, "pd during search: exposure or a job came back without a frame");
+        check(code == code_before, "pd during search: the search came back");
+        pulse(FRAME, 1);
+        wait_idle(100);
+        check(en, "frame after wake-up: expose not raised");
+
+        // requests raised during pd and during the hold-off are dropped
+        foreach (requests[i]) begin
+            request_in_pd(requests[i], 1'b0);
+            request_in_pd(requests[i], 1'b1);
         end
-        check(low_clocks >= 48 && low_clocks <= 52,
-              $sformatf("wake-up: en low for %0d clocks after pd", low_clocks));
+
+        // pd during a read: the read stops, dvalid stays low, and a new read needs a new frame
+        pattern = 8'b0110_1001;
+        dvalid_count = 0;
+        pulse(READ, 1);
+        wait (dvalid_count == 3);
+        @(negedge clk) pd = 1'b1;
+        #0.01 check_isolated("pd during read");
+        repeat (10) @(posedge clk);
+        @(negedge clk) pd = 1'b0;
+        wake_up(wake_clocks, "pd during read");
+        repeat (30) @(posedge clk);
+        check(dvalid_count == 3, $sformatf("pd during read: %0d dvalid pulses", dvalid_count));
+        check(!busy && !en, "pd during read: the read came back");
+        pulse(FRAME, 1);
+        wait_idle(100);
+        run_read(8'b1001_0110, "read after pd during read");
+
+        // pd during a window: en falls at once, the window in flight completes, and nothing is
+        // admitted until the next frame
+        pulse(FRAME, 1);
+        wait_idle(100);
+        wait (win);
+        #2 pd = 1'b1;
+        #0.01 check(!en, "pd during window: en still high");
+        check_isolated("pd during window");
+        admitted_before = admitted;
+        repeat (20) @(posedge clk);
+        @(negedge clk) pd = 1'b0;
+        wake_up(wake_clocks, "pd during window");
+        repeat (30) @(posedge clk);
+        check(admitted == admitted_before, "pd during window: a trigger was admitted after pd");
+        pulse(FRAME, 1);
+        wait_idle(100);
+        check(en, "pd during window: no exposure after the next frame");
+
+        // entry with clk stopped in the same cycle as pd, and exit once it runs again
+        code_before = code;
+        @(negedge clk) begin
+            pd = 1'b1;
+            clk_run = 1'b0;
+        end
+        #0.01 check_isolated("pd with clk stopped");
+        check(dut.always_on.sleep === 1'b1, "pd with clk stopped: header not opened");
+        check(dut.always_on.sw_rst_n === 1'b0, "pd with clk stopped: switched part not in reset");
+        #200 pd = 1'b0;
+        #100 check(dut.always_on.sleep === 1'b1, "clk stopped: header closed with no clock");
+        check_isolated("pd released, clk still stopped");
+        clk_run = 1'b1;
+        exit_sequence("clk restarted after pd");
+        wait_idle(100);
+        check(code == code_before, "pd with clk stopped: code changed");
 
         // cal during a read is held and runs after it
         repeat (40) @(posedge clk);
@@ -287,7 +454,7 @@ module kiln_control_tb;
     end
 
     initial begin
-        #200000;
+        #400000;
         $display("FAIL: time limit");
         failures++;
         $display("failures = %0d", failures);
