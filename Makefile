@@ -100,3 +100,21 @@ test: setup all
 	python3 -m pytest -q tests || status=1; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	exit $$status
+
+# layout
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout strip-plot
+
+build/gds/kiln_strip.gds: tools/draw_strip.py | setup
+	$(LAYOUT_PYTHON) tools/draw_strip.py --out $@
+
+layout: build/gds/kiln_strip.gds
+
+# doc/strip_layout.png is committed; remake it after a change to the layout
+strip-plot: tools/draw_strip.py
+	$(LAYOUT_PYTHON) tools/draw_strip.py --out build/gds/kiln_strip.gds --plot doc/strip_layout.png
+
+# the column and the sign-off simulate the extracted strip
+column test: layout

@@ -16,3 +16,5 @@ if ! command -v signoff >/dev/null; then
     exit 1
 fi
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q --disable-pip-version-check pytest
+layout_python="${PYTHON_EXE:-python3}"
+"$layout_python" -c "import gdstk" 2>/dev/null || "$layout_python" -m pip install -q --disable-pip-version-check "gdstk==1.0.2"
