@@ -30,7 +30,9 @@ rarm arm_s arm_hb 1k
 rvq vq_s vq 1k
 rgate gate_s gate 1k
 
-* frame reset for three clocks; the bitline stays precharged through the exposure
+* frame reset for three clocks
+* The bitline is held precharged through the exposure, which is the worst case for a stored hit;
+* the logic itself leaves it floating between reads.
 vrst rst_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 32n 0 32.1n {vdd})
 rrst rst_s rst_b 1k
 vvref vref_s 0 {0.7*vdd}
@@ -68,7 +70,7 @@ xstrip cath0 cath1 cath2 cath3 vq arm_hb off_h vcas gate rst_b rsel0 rsel1 rsel2
 + bl pre_b sae vref hit vdd vddh 0 kiln_strip
 
 .tran 5n {tread+32n}
-.save v(xstrip.xpix0.mem) v(xstrip.xpix1.mem) v(hit) v(bl)
+.save v(xstrip.xpix0.mem) v(xstrip.xpix1.mem) v(hit) v(bl) v(vref)
 
 * memory levels just before the read
 .meas tran mem_hit_v find v(xstrip.xpix0.mem) at={tread-1n}
@@ -79,5 +81,12 @@ xstrip cath0 cath1 cath2 cath3 vq arm_hb off_h vcas gate rst_b rsel0 rsel1 rsel2
 .meas tran hit_row0_v find v(hit) at={tread+9.9n}
 .meas tran hit_row1_v find v(hit) at={tread+29.9n}
 .meas tran errors param='(hit_row0_v < 0.5*vdd) + (hit_row1_v > 0.5*vdd)'
+
+* bitline against vref as sae rises, for the risen hit and the drooped empty node
+.meas tran bl_row0_v find v(bl) at={tread+4.95n}
+.meas tran bl_row1_v find v(bl) at={tread+24.95n}
+.meas tran vref_v find v(vref) at={tread+4.95n}
+.meas tran hit_rise_mv param='(mem_hit_v-mem_hit_start_v)*1e3'
+.meas tran bl_margin_mv param='min(vref_v-bl_row0_v, bl_row1_v-vref_v)*1e3'
 
 .end
