@@ -30,7 +30,7 @@ PIN_LAYERS = {METAL2: 10, METAL4: 50}
 GRID = 0.005
 PITCH = 20.0
 TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.2
 VIA = 0.19
 PAD = 0.29
 STUB = 0.16
@@ -132,12 +132,20 @@ class Device:
         self.terminals = []
 
     def build(self, kit):
+        if self.kind == "space":
+            self.polygons = [(*ACTIV, _rect(0, 0, self.params["width"], 0))]
+            return
         if self.kind in ("ptap", "ntap"):
             self._tap()
         elif self.kind == "rhigh":
             self._resistor(kit)
         else:
             self._mos(kit)
+        if self.params.get("flip"):
+            # upside down: the gate contact below, sources and drains reaching up
+            turn = {"up": "down", "down": "up"}
+            self.polygons = [(lay, dt, [(x, -y) for x, y in pts]) for lay, dt, pts in self.polygons]
+            self.terminals = [(net, x, -y, turn[way]) for net, x, y, way in self.terminals]
         x0, y0, _, _ = self.core()
         self.polygons = [(lay, dt, [(x - x0, y - y0) for x, y in pts]) for lay, dt, pts in self.polygons]
         self.terminals = [(net, x - x0, y - y0, way) for net, x, y, way in self.terminals]
@@ -205,12 +213,16 @@ def _rect(x0, y0, x1, y1):
     return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
 
 
-def mos(kind, d, g, s, w, l):
-    return Device(kind, {"d": d, "g": g, "s": s}, w=w, l=l)
+def mos(kind, d, g, s, w, l, flip=False):
+    return Device(kind, {"d": d, "g": g, "s": s}, w=w, l=l, flip=flip)
 
 
 def tap(kind, net):
     return Device(kind, {"t": net})
+
+
+def space(width):
+    return Device("space", {}, width=width)
 
 
 # rows and channels
@@ -237,6 +249,7 @@ class Tile:
         self.cell = gdstk.Cell(name)
         self.tracks = {}        # net -> list of (y, x points)
         self.labels = {}        # net -> (layer, x, y) for the top cell
+        self.wire = {}          # net -> um of Metal1, Metal2 and Metal3
 
     def draw(self, kit, capacitors=()):
         cell = self.cell
@@ -249,46 +262,88 @@ class Tile:
             x = row.start
             row.placed = []
             for device in row.devices:
+                if device.kind == "space":
+                    x += device.params["width"]
+                    continue
                 x0, _, x1, _ = device.core()
                 row.placed.append((device, snap(x)))
                 x += (x1 - x0) + row.gap
+            row.devices = [device for device, _ in row.placed]
             if x - row.gap > PITCH - 0.15:
                 raise SystemExit(f"{self.name}: a row is {x - row.gap:.2f} um long")
 
-        # terminals by channel: channel c lies below row c
-        channels = [{"up": [], "down": []} for _ in range(len(self.rows) + 1)]
+        # terminals by channel part: channel c lies below row c, gates reach up, sources and drains down
+        parts = {}
         for index, row in enumerate(self.rows):
             for device, x in row.placed:
                 for net, tx, ty, way in device.terminals:
                     channel = index if way == "down" else index + 1
-                    channels[channel][way].append((net, snap(x + tx), ty, index))
+                    parts.setdefault((channel, way), {}).setdefault(net, []).append((snap(x + tx), ty, index))
+
+        # risers for nets seen in several parts, busiest nets first, each near the middle of its terminals
+        seen = {}
+        for key, nets in parts.items():
+            for net, terminals in nets.items():
+                seen.setdefault(net, []).extend(t[0] for t in terminals)
+        groups = {net: sum(net in nets for nets in parts.values()) for net in seen}
+        free = [x for x in _riser_grid() if all(abs(x - fixed) > 0.5 for fixed in self.riser_x.values())]
+        for net in sorted(seen, key=lambda name: (-len(seen[name]), name)):
+            if net in COLUMN_X or net in self.riser_x or groups[net] < 2:
+                continue
+            if not free:
+                raise SystemExit(f"{self.name}: no riser left for {net}")
+            middle = sum(seen[net]) / len(seen[net])
+            self.riser_x[net] = min(free, key=lambda x: abs(x - middle))
+            free.remove(self.riser_x[net])
+
+        # tracks: nets of one part share a track where their spans leave room
+        slots = {}
+        for key, nets in parts.items():
+            spans = []
+            for net, terminals in nets.items():
+                reach = [t[0] for t in terminals]
+                if net in COLUMN_X:
+                    reach.append(COLUMN_X[net])
+                if net in self.riser_x:
+                    reach.append(self.riser_x[net])
+                x0, x1 = min(reach) - 0.2, max(reach) + 0.2
+                if x1 - x0 < 0.8:
+                    x1 = x0 + 0.8
+                if net in self.full_width:
+                    x0, x1 = 0.0, PITCH
+                elif net in self.ports_left:
+                    x0 = 0.0
+                spans.append((x0, x1, net))
+            lanes = []
+            for x0, x1, net in sorted(spans):
+                for lane in lanes:
+                    if lane[-1][1] + 0.45 <= x0:
+                        lane.append((x0, x1, net))
+                        break
+                else:
+                    lanes.append([(x0, x1, net)])
+            slots[key] = lanes
 
         # y placement, bottom up
         y = EDGE_MARGIN
         row_top = None
         feol_top = None
-        track_y = []
-        for index, channel in enumerate(channels):
-            lower = _ordered(channel["up"])
-            upper = _ordered(channel["down"])
+        lane_y = {}
+        for index in range(len(self.rows) + 1):
             if row_top is not None:
                 y = max(y, row_top + 0.45)
-            ys = {}
-            for net in lower:
-                ys[("up", net)] = snap(y)
-                y += TRACK_PITCH
-            for net in upper:
-                ys[("down", net)] = snap(y)
-                y += TRACK_PITCH
-            track_y.append(ys)
+            for way in ("up", "down"):
+                for lane, _ in enumerate(slots.get((index, way), [])):
+                    lane_y[(index, way, lane)] = snap(y)
+                    y += TRACK_PITCH
             if index == len(self.rows):
                 break
             row = self.rows[index]
-            base = y - TRACK_PITCH + 0.5 if upper else y
+            base = y - TRACK_PITCH + 0.5 if slots.get((index, "down")) else y
             feol_low = min(bounds(d.polygons)[1] for d in row.devices)
             if feol_top is not None:
-                gap = self.feol_gap + (1.2 if row.well and row.well != self.rows[index - 1].well
-                                       and self.rows[index - 1].well else 0.0)
+                previous = self.rows[index - 1].well
+                gap = self.feol_gap + (1.2 if row.well and previous and row.well != previous else 0.0)
                 base = max(base, feol_top + gap - feol_low)
             row.base = snap(base)
             row_top = row.base + max(bounds(d.polygons, {METAL1})[3] for d in row.devices)
@@ -296,7 +351,7 @@ class Tile:
             y = row_top + 0.45
         self.height = snap(max(y - TRACK_PITCH + EDGE_MARGIN + 0.15, feol_top + 1.0))
 
-        # devices and their stubs
+        # devices
         for row in self.rows:
             for device, x in row.placed:
                 for layer, datatype, points in device.polygons:
@@ -304,65 +359,41 @@ class Tile:
                                            layer=layer, datatype=datatype))
             self._row_layers(row)
 
-        points = {}
-        for index, channel in enumerate(channels):
-            for way in ("up", "down"):
-                for net, x, ty, row_index in channel[way]:
-                    base = self.rows[row_index].base
-                    yt = track_y[index][(way, net)]
-                    if way == "down":
-                        box(cell, METAL1, x - STUB / 2, yt, x + STUB / 2, base + ty + 0.01)
-                    else:
-                        box(cell, METAL1, x - STUB / 2, base + ty - 0.01, x + STUB / 2, yt)
-                    square(cell, METAL1, x, yt, PAD)
-                    square(cell, VIA1, x, yt, VIA)
-                    points.setdefault((net, yt), []).append(x)
-
         # capacitors sit over the devices; their top plates come down to an island on Metal4
         islands = {}
         for capacitor in capacitors:
             net, island = capacitor.draw(kit, cell)
             islands[net] = island
 
-        # risers for nets seen in several tracks
-        by_net = {}
-        for (net, yt), xs in points.items():
-            by_net.setdefault(net, []).append(yt)
-        free = [x for x in _riser_grid() if all(abs(x - fixed) > 0.55 for fixed in self.riser_x.values())]
-        for net in sorted(by_net):
-            if net in COLUMN_X:
-                continue
-            ys = sorted(by_net[net]) + ([islands[net][1]] if net in islands else [])
-            if len(ys) < 2:
-                continue
-            if net not in self.riser_x:
-                if not free:
-                    raise SystemExit(f"{self.name}: no riser left for {net}")
-                self.riser_x[net] = free.pop(0)
+        # stubs and tracks
+        riser_ys = {}
+        for (channel, way), lanes in slots.items():
+            for lane, spans in enumerate(lanes):
+                yt = lane_y[(channel, way, lane)]
+                for x0, x1, net in spans:
+                    for x, ty, row_index in parts[(channel, way)][net]:
+                        base = self.rows[row_index].base
+                        if way == "down":
+                            box(cell, METAL1, x - STUB / 2, yt, x + STUB / 2, base + ty + 0.01)
+                        else:
+                            box(cell, METAL1, x - STUB / 2, base + ty - 0.01, x + STUB / 2, yt)
+                        square(cell, METAL1, x, yt, PAD)
+                        square(cell, VIA1, x, yt, VIA)
+                        self.wire.setdefault(net, [0.0, 0.0, 0.0])[0] += abs(base + ty - yt)
+                    if net in COLUMN_X:
+                        _stack(cell, COLUMN_X[net], yt)
+                    if net in self.riser_x:
+                        square(cell, VIA2, self.riser_x[net], yt, VIA)
+                        riser_ys.setdefault(net, []).append(yt)
+                    box(cell, METAL2, x0, yt - TRACK_WIDTH / 2, x1, yt + TRACK_WIDTH / 2)
+                    self.wire.setdefault(net, [0.0, 0.0, 0.0])[1] += x1 - x0
+                    self.tracks.setdefault(net, []).append((yt, x0, x1))
 
-        # tracks
-        for (net, yt), xs in sorted(points.items()):
-            reach = list(xs)
-            if net in COLUMN_X:
-                reach.append(COLUMN_X[net])
-                _stack(cell, COLUMN_X[net], yt)
-            if net in self.riser_x:
-                reach.append(self.riser_x[net])
-                square(cell, VIA2, self.riser_x[net], yt, VIA)
-            x0, x1 = min(reach) - 0.2, max(reach) + 0.2
-            if x1 - x0 < 0.8:
-                x1 = x0 + 0.8
-            if net in self.full_width:
-                x0, x1 = 0.0, PITCH
-            elif net in self.ports_left:
-                x0 = 0.0
-            box(cell, METAL2, x0, yt - TRACK_WIDTH / 2, x1, yt + TRACK_WIDTH / 2)
-            self.tracks.setdefault(net, []).append((yt, x0, x1))
+        # risers
         for net, x in self.riser_x.items():
-            ys = [yt for (name, yt) in points if name == net]
-            if net in islands:
-                ys.append(islands[net][1])
+            ys = riser_ys.get(net, []) + ([islands[net][1]] if net in islands else [])
             box(cell, METAL3, x - RISER / 2, min(ys) - 0.15, x + RISER / 2, max(ys) + 0.15)
+            self.wire.setdefault(net, [0.0, 0.0, 0.0])[2] += max(ys) - min(ys)
 
         # label spots for the top cell
         for net, tracks in self.tracks.items():
@@ -399,6 +430,10 @@ class Tile:
             box(cell, PSD, *extent(parts, {PSD}))
         if row.style in ("nhv", "phv"):
             box(cell, THICKOX, *_union(extent(parts, {THICKOX}), extent(taps, {ACTIV}, 0.4)))
+        else:
+            for device, x in parts:
+                if device.kind.endswith("HV"):
+                    box(cell, THICKOX, *extent([(device, x)], {THICKOX}))
 
 
 def _union(a, b):
@@ -418,11 +453,12 @@ def _ordered(terminals):
 
 
 def _riser_grid():
+    """Places for risers on Metal3: one between each pair of column lines, then every 1.2 um."""
     candidates = [snap(x + 0.5) for x in sorted(COLUMN_X.values())]
-    candidates += [snap(9.9 + 0.6 * k) for k in range(17)]
+    candidates += [snap(10.0 + 1.2 * k) for k in range(9)]
     kept = []
     for x in candidates:
-        clear = all(abs(x - c) > 0.55 for c in list(COLUMN_X.values()) + kept)
+        clear = all(abs(x - c) > 0.45 for c in COLUMN_X.values()) and all(abs(x - k) > 0.55 for k in kept)
         if clear and x < PITCH - 0.5:
             kept.append(x)
     return kept
@@ -485,52 +521,49 @@ def pixel_tile():
         Row("nhv", [
             mos("nmosHV", "cath", "off_h", "vss", "0.5u", hv),
             mos("nmosHV", "cath", "vcas", "sn", "1u", hv),
+            space(9.0),
             mos("nmosHV", "rch_hb", "rch", "vss", "2u", hv),
-            mos("nmosHV", "rch_h", "d1b", "vss", "1u", hv),
             tap("ptap", "vss"),
         ], gap=0.9),
-        Row("res", [
-            Device("rhigh", {"a": "cath", "b": "vq"}, w="0.5u", l="11u", b=3),
-            mos("nmos", "bl", "rsel", "mem", "0.15u", lv),
-            mos("nmos", "mem", "gate", "stk", "0.3u", lv),
-            mos("nmos", "stk", "det", "vss", "0.3u", lv),
-        ], gap=0.6),
+        # d1b sets the hold-off time, so all five of its terminals meet in the channel above this row
         Row("nlv", [
-            mos("nmos", "inv", "sn", "vss", "0.3u", lv),
-            mos("nmos", "detb", "gate", "dl1", "0.3u", lv),
-            mos("nmos", "dl1", "clrb", "dl2", "0.3u", lv),
-            mos("nmos", "dl2", "inv", "vss", "0.3u", lv),
-            mos("nmos", "dl2", "det", "vss", "0.3u", lv),
-            mos("nmos", "det", "detb", "vss", "0.3u", lv),
-            mos("nmos", "dhx", "det", "vss", "0.3u", lv),
+            mos("nmos", "dhx", "vdd", "d1b", "0.15u", "14u", flip=True),
             mos("nmos", "rch", "d1b", "vss", "0.3u", lv),
-            mos("nmos", "dpx", "rch", "vss", "0.3u", lv),
-            tap("ptap", "vss"),
-        ], gap=0.5),
-        Row("nlv", [
-            mos("nmos", "d1b", "vdd", "dhx", "0.15u", "14u"),
-            tap("ptap", "vss"),
-        ], gap=0.6),
-        Row("nlv", [
-            mos("nmos", "clrb", "vdd", "dpx", "0.15u", "4u"),
+            mos("nmosHV", "rch_h", "d1b", "vss", "1u", hv),
         ], gap=0.6),
         Row("plv", [
             mos("pmos", "inv", "sn", "vdd", "0.3u", lv),
             mos("pmos", "sn", "inv", "vdd", "0.15u", "1u"),
-            mos("pmos", "detb", "gate", "vdd", "0.3u", lv),
-            mos("pmos", "detb", "clrb", "vdd", "0.3u", lv),
             mos("pmos", "dl3", "inv", "vdd", "0.3u", lv),
             mos("pmos", "detb", "det", "dl3", "0.3u", lv),
-            tap("ntap", "vdd"),
-        ], gap=0.6, well="vdd"),
-        Row("plv", [
+            mos("pmos", "detb", "clrb", "vdd", "0.3u", lv),
+            mos("pmos", "detb", "gate", "vdd", "0.3u", lv),
             mos("pmos", "det", "detb", "vdd", "0.3u", lv),
-            mos("pmos", "d1b", "det", "vdd", "0.3u", lv),
-            mos("pmos", "rch", "d1b", "vdd", "0.3u", lv),
-            mos("pmos", "clrb", "rch", "vdd", "0.3u", lv),
             mos("pmos", "mem", "rst_b", "vdd", "0.15u", "1u"),
+            mos("pmos", "clrb", "rch", "vdd", "0.3u", lv),
+            mos("pmos", "d1b", "det", "vdd", "0.3u", lv),
+            mos("pmos", "rch", "d1b", "vdd", "0.3u", lv, flip=True),
             tap("ntap", "vdd"),
-        ], gap=0.6, well="vdd"),
+        ], gap=0.5, well="vdd"),
+        Row("nlv", [
+            mos("nmos", "inv", "sn", "vss", "0.3u", lv),
+            mos("nmos", "dl2", "inv", "vss", "0.3u", lv),
+            mos("nmos", "dl2", "det", "vss", "0.3u", lv),
+            mos("nmos", "dl1", "clrb", "dl2", "0.3u", lv),
+            mos("nmos", "detb", "gate", "dl1", "0.3u", lv),
+            mos("nmos", "det", "detb", "vss", "0.3u", lv),
+            mos("nmos", "dhx", "det", "vss", "0.3u", lv),
+            mos("nmos", "dpx", "rch", "vss", "0.3u", lv),
+            mos("nmos", "clrb", "vdd", "dpx", "0.15u", "4u"),
+            tap("ptap", "vss"),
+        ], gap=0.5),
+        Row("res", [
+            Device("rhigh", {"a": "cath", "b": "vq"}, w="0.5u", l="11u", b=3),
+            mos("nmos", "stk", "det", "vss", "0.3u", lv),
+            mos("nmos", "mem", "gate", "stk", "0.3u", lv),
+            mos("nmos", "bl", "rsel", "mem", "0.15u", lv),
+            tap("ptap", "vss"),
+        ], gap=0.6),
     ]
     memory = Capacitor("mem", 5.8, 11.5, 0.0)
     tile = Tile("kiln_pixel", rows, full_width=["rsel"], riser_x={"mem": memory.island_x()})
@@ -603,7 +636,7 @@ def build(kit, output):
     library = gdstk.Library("kiln_strip", unit=1e-6, precision=1e-9)
 
     pixel, memory = pixel_tile()
-    pixel.draw(kit, capacitors=[_Deferred(pixel, memory, (2, 5))])
+    pixel.draw(kit, capacitors=[_Deferred(pixel, memory, (4, 5))])
     pixel.column_lines(list(COLUMN_X))
 
     sense, reference = sense_tile()
@@ -635,7 +668,7 @@ def build(kit, output):
     height = sense.height + 4 * pixel.height
     print(f"kiln_strip: {PITCH:.1f} x {height:.2f} um (pixel {pixel.height:.2f} um, "
           f"sense amplifier {sense.height:.2f} um) -> {output}")
-    return output
+    return pixel, sense
 
 
 class _Deferred:
@@ -657,19 +690,27 @@ def plot(gds, png):
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 360, 1200)
+    view.save_image(png, 200, 1100)
     print(f"plot -> {png}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/kiln_strip.gds")
+    parser.add_argument("--wires", action="store_true", help="print the wire length of every net")
     parser.add_argument("--plot", metavar="PNG", help="also write a picture of the layout (doc/strip_layout.png)")
     args = parser.parse_args()
     kit = Kit()
-    build(kit, args.out)
+    tiles = build(kit, args.out)
+    if args.wires:
+        for tile in tiles:
+            for net, (m1, m2, m3) in sorted(tile.wire.items()):
+                print(f"{tile.name:16s} {net:8s} Metal1 {m1:6.1f}  Metal2 {m2:6.1f}  Metal3 {m3:6.1f} um")
     if args.plot:
         plot(args.out, args.plot)
 
