@@ -41,8 +41,10 @@ EDGE_MARGIN = 0.4
 # column lines on Metal4, fixed x in every tile
 COLUMN_X = {
     "vq": 0.8, "arm_hb": 1.8, "off_h": 2.8, "vcas": 3.8, "gate": 4.8, "rst_b": 5.8,
-    "bl": 6.8, "vddh": 7.8, "vdd": 8.8, "vss": 12.5,
+    "vddh": 6.8, "vdd": 7.8, "vss": 12.5, "bl": 19.3,
 }
+# the bitline keeps 2 um from every other line, and is narrow, because its capacitance divides the read signal
+BITLINE_CLEAR = 2.0
 
 
 def snap(value):
@@ -278,7 +280,18 @@ class Tile:
             for device, x in row.placed:
                 for net, tx, ty, way in device.terminals:
                     channel = index if way == "down" else index + 1
-                    parts.setdefault((channel, way), {}).setdefault(net, []).append((snap(x + tx), ty, index))
+                    parts.setdefault((channel, way), {}).setdefault(net, []).append((snap(x + tx), ty, index, way))
+
+        # a net met from both sides of one channel and nowhere else takes one lane between the two parts
+        for channel in range(len(self.rows) + 1):
+            below = parts.get((channel, "up"), {})
+            above = parts.get((channel, "down"), {})
+            for net in sorted(set(below) & set(above)):
+                elsewhere = any(net in nets for key, nets in parts.items() if key[0] != channel)
+                if net in COLUMN_X or net in self.riser_x or elsewhere:
+                    continue
+                middle = parts.setdefault((channel, "mid"), {})
+                middle[net] = below.pop(net) + above.pop(net)
 
         # risers for nets seen in several parts, busiest nets first, each near the middle of its terminals
         seen = {}
@@ -314,6 +327,9 @@ class Tile:
                 elif net in self.ports_left:
                     x0 = 0.0
                 spans.append((x0, x1, net))
+            if key[1] == "mid":
+                slots[key] = [[span] for span in _crossing_free(spans, nets)]
+                continue
             lanes = []
             for x0, x1, net in sorted(spans):
                 for lane in lanes:
@@ -332,7 +348,7 @@ class Tile:
         for index in range(len(self.rows) + 1):
             if row_top is not None:
                 y = max(y, row_top + 0.45)
-            for way in ("up", "down"):
+            for way in ("up", "mid", "down"):
                 for lane, _ in enumerate(slots.get((index, way), [])):
                     lane_y[(index, way, lane)] = snap(y)
                     y += TRACK_PITCH
@@ -371,14 +387,23 @@ class Tile:
             for lane, spans in enumerate(lanes):
                 yt = lane_y[(channel, way, lane)]
                 for x0, x1, net in spans:
-                    for x, ty, row_index in parts[(channel, way)][net]:
+                    # terminals of one net that land close together share a pad and a via
+                    xs = sorted(t[0] for t in parts[(channel, way)][net])
+                    landed = []
+                    for x in xs:
+                        if landed and x - landed[-1][-1] < 0.55:
+                            landed[-1].append(x)
+                        else:
+                            landed.append([x])
+                    for group in landed:
+                        box(cell, METAL1, group[0] - PAD / 2, yt - PAD / 2, group[-1] + PAD / 2, yt + PAD / 2)
+                        square(cell, VIA1, group[0], yt, VIA)
+                    for x, ty, row_index, reach in parts[(channel, way)][net]:
                         base = self.rows[row_index].base
-                        if way == "down":
+                        if reach == "down":
                             box(cell, METAL1, x - STUB / 2, yt, x + STUB / 2, base + ty + 0.01)
                         else:
                             box(cell, METAL1, x - STUB / 2, base + ty - 0.01, x + STUB / 2, yt)
-                        square(cell, METAL1, x, yt, PAD)
-                        square(cell, VIA1, x, yt, VIA)
                         self.wire.setdefault(net, [0.0, 0.0, 0.0])[0] += abs(base + ty - yt)
                     if net in COLUMN_X:
                         _stack(cell, COLUMN_X[net], yt)
@@ -403,7 +428,8 @@ class Tile:
     def column_lines(self, nets):
         for net in nets:
             x = COLUMN_X[net]
-            box(self.cell, METAL4, x - LINE / 2, 0, x + LINE / 2, self.height)
+            width = 0.2 if net == "bl" else LINE
+            box(self.cell, METAL4, x - width / 2, 0, x + width / 2, self.height)
 
     def _row_layers(self, row):
         cell = self.cell
@@ -436,6 +462,21 @@ class Tile:
                     box(cell, THICKOX, *extent([(device, x)], {THICKOX}))
 
 
+def _crossing_free(spans, nets):
+    """Order the nets of a middle part so that no stub from above crosses one from below."""
+    import itertools
+
+    def clash(lower, upper):
+        downs = [t[0] for t in nets[lower[2]] if t[3] == "down"]
+        ups = [t[0] for t in nets[upper[2]] if t[3] == "up"]
+        return any(abs(a - b) < 0.55 for a in downs for b in ups)
+
+    for order in itertools.permutations(sorted(spans, key=lambda span: span[2])):
+        if not any(clash(order[i], order[j]) for i in range(len(order)) for j in range(i + 1, len(order))):
+            return order
+    raise SystemExit(f"stubs cross in a shared channel: {[span[2] for span in spans]}")
+
+
 def _union(a, b):
     if a is None:
         return b
@@ -455,10 +496,11 @@ def _ordered(terminals):
 def _riser_grid():
     """Places for risers on Metal3: one between each pair of column lines, then every 1.2 um."""
     candidates = [snap(x + 0.5) for x in sorted(COLUMN_X.values())]
-    candidates += [snap(10.0 + 1.2 * k) for k in range(9)]
+    candidates += [snap(8.8 + 0.6 * k) for k in range(19)]
     kept = []
     for x in candidates:
         clear = all(abs(x - c) > 0.45 for c in COLUMN_X.values()) and all(abs(x - k) > 0.55 for k in kept)
+        clear = clear and abs(x - COLUMN_X["bl"]) >= BITLINE_CLEAR
         if clear and x < PITCH - 0.5:
             kept.append(x)
     return kept
@@ -531,14 +573,15 @@ def pixel_tile():
             mos("nmos", "rch", "d1b", "vss", "0.3u", lv),
             mos("nmosHV", "rch_h", "d1b", "vss", "1u", hv),
         ], gap=0.6),
+        # det, inv and rch each meet in the channel between the two logic rows
         Row("plv", [
-            mos("pmos", "inv", "sn", "vdd", "0.3u", lv),
+            mos("pmos", "inv", "sn", "vdd", "0.3u", lv, flip=True),
             mos("pmos", "sn", "inv", "vdd", "0.15u", "1u"),
             mos("pmos", "dl3", "inv", "vdd", "0.3u", lv),
             mos("pmos", "detb", "det", "dl3", "0.3u", lv),
             mos("pmos", "detb", "clrb", "vdd", "0.3u", lv),
             mos("pmos", "detb", "gate", "vdd", "0.3u", lv),
-            mos("pmos", "det", "detb", "vdd", "0.3u", lv),
+            mos("pmos", "det", "detb", "vdd", "0.3u", lv, flip=True),
             mos("pmos", "mem", "rst_b", "vdd", "0.15u", "1u"),
             mos("pmos", "clrb", "rch", "vdd", "0.3u", lv),
             mos("pmos", "d1b", "det", "vdd", "0.3u", lv),
@@ -547,19 +590,19 @@ def pixel_tile():
         ], gap=0.5, well="vdd"),
         Row("nlv", [
             mos("nmos", "inv", "sn", "vss", "0.3u", lv),
-            mos("nmos", "dl2", "inv", "vss", "0.3u", lv),
-            mos("nmos", "dl2", "det", "vss", "0.3u", lv),
-            mos("nmos", "dl1", "clrb", "dl2", "0.3u", lv),
-            mos("nmos", "detb", "gate", "dl1", "0.3u", lv),
+            mos("nmos", "dl2", "inv", "vss", "0.3u", lv, flip=True),
+            mos("nmos", "dl2", "det", "vss", "0.3u", lv, flip=True),
+            mos("nmos", "dl1", "clrb", "dl2", "0.3u", lv, flip=True),
+            mos("nmos", "detb", "gate", "dl1", "0.3u", lv, flip=True),
             mos("nmos", "det", "detb", "vss", "0.3u", lv),
-            mos("nmos", "dhx", "det", "vss", "0.3u", lv),
-            mos("nmos", "dpx", "rch", "vss", "0.3u", lv),
+            mos("nmos", "dhx", "det", "vss", "0.3u", lv, flip=True),
+            mos("nmos", "stk", "det", "vss", "0.3u", lv, flip=True),
+            mos("nmos", "dpx", "rch", "vss", "0.3u", lv, flip=True),
             mos("nmos", "clrb", "vdd", "dpx", "0.15u", "4u"),
             tap("ptap", "vss"),
         ], gap=0.5),
         Row("res", [
             Device("rhigh", {"a": "cath", "b": "vq"}, w="0.5u", l="11u", b=3),
-            mos("nmos", "stk", "det", "vss", "0.3u", lv),
             mos("nmos", "mem", "gate", "stk", "0.3u", lv),
             mos("nmos", "bl", "rsel", "mem", "0.15u", lv),
             tap("ptap", "vss"),
