@@ -129,3 +129,55 @@ against the design as built.
      - serious
      - A search cut short restores the code from before it started.
      - logic bench cases with a missing ref and with pd during a search
+
+Review of the power domains
+---------------------------
+
+The first cut drew 3.50 uA in power-down at ff_hot, most of it the control logic's kit cells, so the
+logic was split into an always-on part on vdd and a switched part on vdd_sw behind an hv PMOS header.
+The revised plan was read again against the first cut's netlists and results, and the four cases
+below changed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - With reset handled as a power-down, the switched part leaves reset only once vdd_sw has settled.
+       A cal pulse in that time met request flops still in reset, no search ran and the code stayed at
+       32, about 0.5 ns off at ss_cold and ff_hot. A pd during exposure lost the exposure, so the wake
+       bench saw no window.
+     - serious
+     - Power-down ends the running job and drops pending requests. busy reads high from pd until the
+       wake-up hold-off ends, so a host can see that a request would be lost. The code and cal_err
+       stay in the always-on part, and after wake the host starts exposure again with frame.
+     - logic bench cases with cal, frame and read raised during pd and during the hold-off; wake bench
+       raises frame after busy falls; trim bench at every corner
+   * - R2.2
+     - The wake bench on the logic's netlists would have run 4 us of the column at about 140 ms a time
+       point, about an hour a corner, and the power bench already took 27 minutes.
+     - serious
+     - Wake and trim keep the co-simulated RTL, which models the same reset sequence. A short
+       power_switch bench proves the header, its shifter, the decap and both netlists. The power bench
+       takes the logic's share from both netlists alone, driven by the same port stimulus.
+     - power_switch bench, power bench, CI time in the README
+   * - R2.3
+     - The always-on part needs at least 10 flip-flops and 25 isolation gates, about 0.67 uA at ff_hot,
+       and the stock flow's port buffers would add about 0.45 uA more.
+     - moderate
+     - The budget is restated at 12 flip-flops and 35 gates (1.1 uA) for a total of 1.5 uA. The
+       always-on part is to go through the flow without port buffers, once the logic flow is built.
+     - pd_current bench prints the always-on part's share
+   * - R2.4
+     - A clocked header control cannot turn the header off when clk stops with pd, or after power-up
+       straight into power-down, so the header stays on and the row reads about 3.9 uA.
+     - moderate
+     - pd high or rst_n low sets isolation and opens the header asynchronously, isolation first. Only
+       the exit is clocked.
+     - pd_current bench from power-up with clk held low, power_switch bench entering with clk stopped in
+       the same cycle as pd
