@@ -183,8 +183,11 @@ class Device:
     def _resistor(self, kit):
         params = {"w": self.params["w"], "l": self.params["l"], "b": str(self.params.get("b", 0))}
         polygons = kit.shapes("rhigh", params)
-        # lay the body along x
-        self.polygons = [(lay, dt, [(-y, x) for x, y in pts]) for lay, dt, pts in polygons]
+        # lay the body along x, contacts at the right end or, with left=True, at the left end
+        if self.params.get("left"):
+            self.polygons = [(lay, dt, [(y, -x) for x, y in pts]) for lay, dt, pts in polygons]
+        else:
+            self.polygons = [(lay, dt, [(-y, x) for x, y in pts]) for lay, dt, pts in polygons]
         pads = distinct_boxes(self.polygons, METAL1)
         if len(pads) != 2:
             raise SystemExit(f"rhigh {params}: expected two contact pads")
@@ -602,13 +605,14 @@ def pixel_tile():
             tap("ptap", "vss"),
         ], gap=0.5),
         Row("res", [
-            Device("rhigh", {"a": "cath", "b": "vq"}, w="0.5u", l="11u", b=3),
+            # contacts at the left end, far from the floating stk node, which the cathode's swing would pump
+            Device("rhigh", {"a": "cath", "b": "vq"}, w="0.5u", l="11u", b=3, left=True),
             mos("nmos", "mem", "gate", "stk", "0.3u", lv),
             mos("nmos", "bl", "rsel", "mem", "0.15u", lv),
             tap("ptap", "vss"),
         ], gap=0.6),
     ]
-    memory = Capacitor("mem", 5.8, 11.5, 0.0)
+    memory = Capacitor("mem", 5.8, 10.8, 0.0)
     tile = Tile("kiln_pixel", rows, full_width=["rsel"], riser_x={"mem": memory.island_x()})
     return tile, memory
 
