@@ -81,3 +81,15 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Trim bench slow at fs_hot (open).** The trim run at fs_hot took more than 20 minutes of one core, against 3 to 4 minutes at the other corners, and was cut by the bench's time limit. A run of the same deck stopped at 1.85 us went through in a few minutes, so the slow stepping comes later in the search. The limit is now 45 minutes; the cause is not found yet. Two of the eight mismatch samples at tt step just as slowly.
 
 **Wake run stops at sf_cold (open).** The wake bench at sf_cold stopped at 3.81 us with "timestep too small, cause unrecorded", after the decoupling capacitor went onto the bias block's mirror node; before that change the same corner ran through (497 ns) while tt and ss_cold stopped. These stops move from corner to corner with small changes of the bench, which points at the stepping around the co-simulated logic's events rather than at one node of the circuit.
+
+## Strip layout
+
+**Extracted pixel never set its latch.** In the first drawn strip the dead_time bench (tt, extracted) pulled sn only to 0.21 V and det never rose, so the pixel re-armed only in the next window (48.9 ns). Every inner net of the pixel carried 15 to 20 fF of wiring, against a few fF of gates, because each net had a track of its own in every channel and a test 0.05 um too strict threw away every riser place between the column lines, so all risers went to the right half of the tile. The risers now go to the free place nearest the middle of their terminals, nets of one channel share a track where their spans leave room, and the pixel shrank from 57 to 37 um.
+
+**Hold-off missed the window on the extracted strip.** With 7.8 fF of wiring on d1b the hold-off node fell too slowly, and at ss_cold the recharge came after off_h had clamped the cathode (48.9 ns). Stripping the wiring from one net at a time in the extracted netlist showed d1b alone decided it (7.0 ns without its wiring). The hold-off device, the recharge inverter and the level shifter's pull-down are now drawn around one channel, two of them upside down, so d1b is a single track with no riser (2.2 fF), and the storage capacitor no longer sits over the timing nodes. Extracted, the dead time is 6.3 to 8.6 ns over the five corners.
+
+**Little margin at ss_cold (open).** At ss_cold the extracted cathode crosses 90% of vddh about 0.3 ns before off_h returns at the end of the window. A recharge later than that would re-arm the pixel only in the next window, and the figure would jump to about 49 ns. Most of the time goes into the hold-off: d1b is kicked about 0.7 V above vdd by the channel charge of the 14 um hold-off device when dhx falls, takes 4.5 ns to reach mid-supply, and its slow edge then takes 1.75 ns through the 0.3 um recharge inverter and another 1 ns through the level shifter at 1.08 V. A wider recharge inverter or a shorter hold-off device would buy the margin back, and both are changes to the pixel's netlist.
+
+**Cathode swing pumped the stored hit.** On the extracted strip the retention bench (ff_hot) read a stored hit that had risen 0.59 V in 10 us, leaving 29 mV of bitline margin. The floating node between the two memory-side devices (stk) ran 0.4 fF from the quench resistor's cathode contact, and every arming edge pumped charge through it into mem. The resistor's contacts now sit at the far end of its row, and the hit rises 76 mV (357 mV of margin).
+
+**Bitline capacitance.** With the bitline on Metal4 between two other column lines it carried 39 fF of wiring in the strip. It now runs alone at the tile's edge, 0.2 um wide, 2 um from any riser: about 21 fF, most of it to the substrate along 177 um. Note that the drawn pixel is 36.6 um tall, so the wire estimates for pixels 4 to 7 in the column netlist, made for 20 um a pixel, are low.
