@@ -25,7 +25,10 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
-PIN_LAYERS = {METAL2: 10, METAL4: 50}
+NSD = (7, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 
 GRID = 0.005
 PITCH = 20.0
@@ -135,7 +138,6 @@ class Device:
 
     def build(self, kit):
         if self.kind == "space":
-            self.polygons = [(*ACTIV, _rect(0, 0, self.params["width"], 0))]
             return
         if self.kind in ("ptap", "ntap"):
             self._tap()
@@ -153,7 +155,7 @@ class Device:
         self.terminals = [(net, x - x0, y - y0, way) for net, x, y, way in self.terminals]
 
     def core(self):
-        layers = {ACTIV, GATPOLY, METAL1, (128, 0), (111, 0), (28, 0), PSD, (7, 0)}
+        layers = {ACTIV, GATPOLY, METAL1, POLYRES, EXTBLOCK, SALBLOCK, PSD, NSD}
         if self.kind in ("nmos", "pmos", "nmosHV", "pmosHV"):
             layers = {ACTIV, GATPOLY, METAL1}
         return bounds(self.polygons, layers)
@@ -170,6 +172,8 @@ class Device:
             self.terminals.append((net, (strip[0] + strip[2]) / 2, strip[1], "down"))
 
         # gate contact above the channel
+        # The contact sits 0.22 um above Activ, not the 0.14 of Cnt.e, so that its Metal1 pad
+        # clears the corners of the contact strips of a 0.13 um device by 0.18 um.
         gx0, gy0, gx1, gy1 = gates[0]
         x = snap((gx0 + gx1) / 2)
         cont_bottom = activ_top + 0.22
@@ -252,7 +256,7 @@ class Tile:
         self.riser_x = dict(riser_x or {})
         self.feol_gap = feol_gap
         self.cell = gdstk.Cell(name)
-        self.tracks = {}        # net -> list of (y, x points)
+        self.tracks = {}        # net -> list of (y, x0, x1)
         self.labels = {}        # net -> (layer, x, y) for the top cell
         self.wire = {}          # net -> um of Metal1, Metal2 and Metal3
 
