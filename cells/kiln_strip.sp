@@ -1,5 +1,6 @@
 * kiln_strip: pixels 0 to 3 and the sense amplifier, the drawn core of the column
 * Decks include kiln_pixel.sp and kiln_sense_amp.sp ahead of this file.
+* No wire loads here: the benches simulate the strip as extracted from tools/draw_strip.py's layout.
 
 .subckt kiln_strip cath0 cath1 cath2 cath3 vq arm_hb off_h vcas gate rst_b rsel0 rsel1 rsel2 rsel3
 + bl pre_b sae vref hit vdd vddh vss
