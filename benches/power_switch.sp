@@ -1,0 +1,104 @@
+kiln-gate power switch: both logic parts on their rails, one exit from a collapsed vdd_sw and one entry with clk stopped
+.include ../cells/kiln_power_switch.sp
+.include $ROOT/build/logic/sg13g2_stdcell.spice
+.include $ROOT/build/logic/kiln_logic_ao.sp
+.include $ROOT/build/logic/kiln_logic_sw.sp
+
+* The bench powers up in reset with pd high and vdd_sw at 0 V, as after a long power-down. pd falls
+* at 60 ns and the parts wake up. At 160 ns pd rises in the same cycle as clk stops low.
+.param t_exit=60n t_entry=160n t_end=240n
+
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+
+* ports through 200 Ohm; clk runs from 30 ns until the entry, gated by a kit AND on the host side
+vclkf clkf_s 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
+rclkf clkf_s clkf 200
+vclken clken_s 0 pwl(0 0 29.95n 0 30.05n {vdd} {t_entry-0.05n} {vdd} {t_entry+0.05n} 0)
+rclken clken_s clken 200
+xclk clk clkf clken vdd 0 sg13g2_and2_1
+vrst rst_s 0 pwl(0 0 19.95n 0 20.05n {vdd})
+rrst rst_s rst_n 200
+vpd pd_s 0 pwl(0 {vdd} {t_exit-0.05n} {vdd} {t_exit+0.05n} 0 {t_entry-0.05n} 0 {t_entry+0.05n} {vdd})
+rpd pd_s pd 200
+vlow low_s 0 0
+rlow low_s low 200
+
+xao clk rst_n pd search t0 t1 t2 t3 t4 t5 load eload
++ s_en s_rst_b s_pre_b s_rsel0 s_rsel1 s_rsel2 s_rsel3 s_rsel4 s_rsel5 s_rsel6 s_rsel7 s_sae s_dout s_dvalid s_busy
++ sleep sw_rst_n code0 code1 code2 code3 code4 code5 en rst_b pre_b
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 sae dout dvalid busy cal_err vdd 0 kiln_logic_ao
+xsw clk sw_rst_n low low low low low low low search t0 t1 t2 t3 t4 t5 load eload
++ s_en s_rst_b s_pre_b s_rsel0 s_rsel1 s_rsel2 s_rsel3 s_rsel4 s_rsel5 s_rsel6 s_rsel7 s_sae s_dout s_dvalid s_busy
++ vdd_sw 0 kiln_logic_sw
+xhs sleep vdd_sw vdd vddh 0 kiln_power_switch
+
+* output loads: the column's inputs and wires
+xl_code0 code0 0 cparasitic c=10f
+xl_code1 code1 0 cparasitic c=10f
+xl_code2 code2 0 cparasitic c=10f
+xl_code3 code3 0 cparasitic c=10f
+xl_code4 code4 0 cparasitic c=10f
+xl_code5 code5 0 cparasitic c=10f
+xl_en en 0 cparasitic c=10f
+xl_rst_b rst_b 0 cparasitic c=20f
+xl_pre_b pre_b 0 cparasitic c=10f
+xl_sae sae 0 cparasitic c=10f
+xl_busy busy 0 cparasitic c=10f
+xl_err cal_err 0 cparasitic c=10f
+
+* With reltol=1e-3 the run stops with 'timestep too small' while vdd_sw ramps through the
+* switched part's thresholds, at ss_cold and with an ideal capacitor in place of the MIM as well.
+.option reltol=1e-4
+
+.ic v(vdd_sw)=0
+.save v(vdd_sw) v(sleep) v(sw_rst_n) v(xhs.gate) v(busy) v(en) v(clk) v(pd)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cal_err)
+.tran 1n {t_end}
+
+* exit: the header closes on the first clock, the switched part leaves reset six clocks later
+.meas tran t_header when v(sleep)={vdd/2} fall=1
+.meas tran t_settled when v(vdd_sw)={0.97*vdd} rise=1
+.meas tran t_release when v(sw_rst_n)={vdd/2} rise=1
+.meas tran settle_ns param='(t_settled-t_header)*1e9'
+.meas tran reset_ns param='(t_release-t_header)*1e9'
+.meas tran settle_margin_ns param='reset_ns-settle_ns'
+
+* entry: isolation (the switched part's reset, which also gates its outputs) before the header's
+* gate leaves 0 V
+.meas tran t_isolated when v(sw_rst_n)={vdd/2} fall=1
+.meas tran t_gate_off when v(xhs.gate)={vddh/2} rise=1
+.meas tran isolation_lead_ns param='(t_gate_off-t_isolated)*1e9'
+.meas tran gate_off_v find v(xhs.gate) at={t_end}
+
+* code and cal_err in power-down before the exit, after the exit, and after the entry
+.meas tran a0 find v(code0) at={t_exit-5n}
+.meas tran a1 find v(code1) at={t_exit-5n}
+.meas tran a2 find v(code2) at={t_exit-5n}
+.meas tran a3 find v(code3) at={t_exit-5n}
+.meas tran a4 find v(code4) at={t_exit-5n}
+.meas tran a5 find v(code5) at={t_exit-5n}
+.meas tran ae find v(cal_err) at={t_exit-5n}
+.meas tran b0 find v(code0) at={t_entry-5n}
+.meas tran b1 find v(code1) at={t_entry-5n}
+.meas tran b2 find v(code2) at={t_entry-5n}
+.meas tran b3 find v(code3) at={t_entry-5n}
+.meas tran b4 find v(code4) at={t_entry-5n}
+.meas tran b5 find v(code5) at={t_entry-5n}
+.meas tran be find v(cal_err) at={t_entry-5n}
+.meas tran c0 find v(code0) at={t_end}
+.meas tran c1 find v(code1) at={t_end}
+.meas tran c2 find v(code2) at={t_end}
+.meas tran c3 find v(code3) at={t_end}
+.meas tran c4 find v(code4) at={t_end}
+.meas tran c5 find v(code5) at={t_end}
+.meas tran ce find v(cal_err) at={t_end}
+.meas tran code_before param='(a0>vdd/2)+2*(a1>vdd/2)+4*(a2>vdd/2)+8*(a3>vdd/2)+16*(a4>vdd/2)+32*(a5>vdd/2)'
+.meas tran code_after param='(c0>vdd/2)+2*(c1>vdd/2)+4*(c2>vdd/2)+8*(c3>vdd/2)+16*(c4>vdd/2)+32*(c5>vdd/2)'
+.meas tran cal_err_before param='ae>vdd/2'
+.meas tran cal_err_after param='ce>vdd/2'
+.meas tran changed_bits param='((a0>vdd/2)!=(b0>vdd/2))+((a1>vdd/2)!=(b1>vdd/2))+((a2>vdd/2)!=(b2>vdd/2))
++ +((a3>vdd/2)!=(b3>vdd/2))+((a4>vdd/2)!=(b4>vdd/2))+((a5>vdd/2)!=(b5>vdd/2))+((ae>vdd/2)!=(be>vdd/2))
++ +((b0>vdd/2)!=(c0>vdd/2))+((b1>vdd/2)!=(c1>vdd/2))+((b2>vdd/2)!=(c2>vdd/2))
++ +((b3>vdd/2)!=(c3>vdd/2))+((b4>vdd/2)!=(c4>vdd/2))+((b5>vdd/2)!=(c5>vdd/2))+((be>vdd/2)!=(ce>vdd/2))'
+.end
