@@ -10,7 +10,7 @@ CELL_UDP := $(STDCELL)/verilog/sg13g2_udp.v
 LOGIC := build/logic
 RTL := rtl/kiln_always_on.sv rtl/kiln_switched.sv rtl/kiln_control.sv
 
-.PHONY: all setup logic-cosim logic-netlist logic-bench logic-reset logic-test clean column stimulus test
+.PHONY: crossings all setup logic-cosim logic-netlist logic-bench logic-reset logic-test clean column stimulus test
 
 all: logic-cosim logic-netlist
 
@@ -92,6 +92,16 @@ column: setup all
 
 stimulus: tools/column_stimulus.py
 	python3 tools/column_stimulus.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold ff_hot_low ss_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := pixel dead_time sense_amp sampler gate_gen power_switch
+
+crossings: setup all
+	@for corner in $(CROSSINGS); do \
+	    signoff sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner || exit 1; \
+	done
 
 # sign-off of every configuration, then the Python tests; the open items are printed either way
 test: setup all
