@@ -2,6 +2,7 @@
 """Draw kiln_strip (pixels 0 to 3 over the sense amplifier) into build/gds/kiln_strip.gds."""
 
 import argparse
+import itertools
 import os
 import sys
 
@@ -440,9 +441,8 @@ class Tile:
 
     def _row_layers(self, row):
         cell = self.cell
-        placed = [(d, x) for d, x in row.placed]
-        taps = [(d, x) for d, x in placed if d.kind in ("ptap", "ntap")]
-        parts = [(d, x) for d, x in placed if d.kind not in ("ptap", "ntap")]
+        taps = [(d, x) for d, x in row.placed if d.kind in ("ptap", "ntap")]
+        parts = [(d, x) for d, x in row.placed if d.kind not in ("ptap", "ntap")]
 
         def extent(items, layers, grow=0.0):
             boxes = []
@@ -471,7 +471,6 @@ class Tile:
 
 def _crossing_free(spans, nets):
     """Order the nets of a middle part so that no stub from above crosses one from below."""
-    import itertools
 
     def clash(lower, upper):
         downs = [t[0] for t in nets[lower[2]] if t[3] == "down"]
@@ -492,16 +491,8 @@ def _union(a, b):
     return (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
 
 
-def _ordered(terminals):
-    nets = []
-    for net, *_ in sorted(terminals, key=lambda t: t[1]):
-        if net not in nets:
-            nets.append(net)
-    return nets
-
-
 def _riser_grid():
-    """Places for risers on Metal3: one between each pair of column lines, then every 1.2 um."""
+    """Places for risers on Metal3: one between each pair of column lines, then every 0.6 um."""
     candidates = [snap(x + 0.5) for x in sorted(COLUMN_X.values())]
     candidates += [snap(8.8 + 0.6 * k) for k in range(19)]
     kept = []
