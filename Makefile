@@ -16,11 +16,14 @@ all: logic-cosim logic-netlist
 
 # logic
 
-# Icarus cannot parse the kit's whole cell file (edge paths with ifnone), so the one cell
-# the RTL instantiates is cut out of it.
-$(LOGIC)/sg13g2_lgcp_1.v: $(CELL_VERILOG)
+# Icarus cannot parse the kit's whole cell file (edge paths with ifnone), so the cells the
+# RTL instantiates are cut out of it.
+KIT_CELLS := sg13g2_lgcp_1 sg13g2_inv_1
+
+$(LOGIC)/kit_cells.v: $(CELL_VERILOG)
 	@mkdir -p $(LOGIC)
-	{ echo '`timescale 1ns/10ps'; awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $<; } > $@
+	{ echo '`timescale 1ns/10ps'; for cell in $(KIT_CELLS); do \
+	    awk "/^module $$cell /,/^endmodule/" $<; done; } > $@
 
 $(LOGIC)/sg13g2_stdcell.spice: $(CELL_SPICE)
 	@mkdir -p $(LOGIC)
@@ -29,15 +32,15 @@ $(LOGIC)/sg13g2_stdcell.spice: $(CELL_SPICE)
 # The co-simulated build runs at a 1 ns precision. ngspice can step back by up to one time
 # point after Icarus has moved on, and Icarus's shim reports any step back longer than its
 # precision as an error, so a coarse precision keeps those benign step-backs quiet.
-COSIM_SOURCES := $(addprefix $(LOGIC)/cosim/,$(notdir $(RTL)) sg13g2_lgcp_1.v sg13g2_udp.v)
+COSIM_SOURCES := $(addprefix $(LOGIC)/cosim/,$(notdir $(RTL)) kit_cells.v sg13g2_udp.v)
 
 $(LOGIC)/cosim/%.sv: rtl/%.sv
 	@mkdir -p $(LOGIC)/cosim
 	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
 
-$(LOGIC)/cosim/sg13g2_lgcp_1.v: $(LOGIC)/sg13g2_lgcp_1.v
+$(LOGIC)/cosim/kit_cells.v: $(LOGIC)/kit_cells.v
 $(LOGIC)/cosim/sg13g2_udp.v: $(CELL_UDP)
-$(LOGIC)/cosim/sg13g2_lgcp_1.v $(LOGIC)/cosim/sg13g2_udp.v:
+$(LOGIC)/cosim/kit_cells.v $(LOGIC)/cosim/sg13g2_udp.v:
 	@mkdir -p $(LOGIC)/cosim
 	sed 's#^`timescale .*#`timescale 1ns/1ns#' $< > $@
 
@@ -59,7 +62,7 @@ $(LOGIC)/kiln_logic_sw.sp: $(LOGIC)/kiln_switched_cells.v tools/verilog_to_spice
 
 logic-netlist: $(LOGIC)/kiln_logic_ao.sp $(LOGIC)/kiln_logic_sw.sp
 
-TB_SOURCES := $(RTL) $(LOGIC)/sg13g2_lgcp_1.v $(CELL_UDP)
+TB_SOURCES := $(RTL) $(LOGIC)/kit_cells.v $(CELL_UDP)
 
 $(LOGIC)/kiln_control_tb.vvp: tests/logic/kiln_control_tb.sv $(TB_SOURCES)
 	iverilog -g2012 -s kiln_control_tb -o $@ $< $(TB_SOURCES)

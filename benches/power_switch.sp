@@ -25,11 +25,11 @@ vlow low_s 0 0
 rlow low_s low 200
 
 xao clk rst_n pd search t0 t1 t2 t3 t4 t5 load eload
-+ s_en s_rst_b s_pre_b s_rsel0 s_rsel1 s_rsel2 s_rsel3 s_rsel4 s_rsel5 s_rsel6 s_rsel7 s_sae s_dout s_dvalid s_busy
++ s_en s_frame_reset s_precharge s_rsel0 s_rsel1 s_rsel2 s_rsel3 s_rsel4 s_rsel5 s_rsel6 s_rsel7 s_sae s_dout s_dvalid s_ready
 + sleep sw_rst_n code0 code1 code2 code3 code4 code5 en rst_b pre_b
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 sae dout dvalid busy cal_err vdd 0 kiln_logic_ao
 xsw clk sw_rst_n low low low low low low low search t0 t1 t2 t3 t4 t5 load eload
-+ s_en s_rst_b s_pre_b s_rsel0 s_rsel1 s_rsel2 s_rsel3 s_rsel4 s_rsel5 s_rsel6 s_rsel7 s_sae s_dout s_dvalid s_busy
++ s_en s_frame_reset s_precharge s_rsel0 s_rsel1 s_rsel2 s_rsel3 s_rsel4 s_rsel5 s_rsel6 s_rsel7 s_sae s_dout s_dvalid s_ready
 + vdd_sw 0 kiln_logic_sw
 xhs sleep vdd_sw vdd vddh 0 kiln_power_switch
 

@@ -15,13 +15,13 @@ module kiln_always_on (
     input  logic       sw_code_load,
     input  logic       sw_err_load,
     input  logic       sw_en,
-    input  logic       sw_rst_b,
-    input  logic       sw_pre_b,
+    input  logic       sw_frame_reset,
+    input  logic       sw_precharge,
     input  logic [7:0] sw_rsel,
     input  logic       sw_sae,
     input  logic       sw_dout,
     input  logic       sw_dvalid,
-    input  logic       sw_busy,
+    input  logic       sw_ready,
     output logic       sleep,
     output logic       sw_rst_n,
     output logic [5:0] code,
@@ -40,7 +40,8 @@ module kiln_always_on (
     logic [3:0] step;
     logic       awake;
     logic       step_clk, code_clk, err_clk;
-    logic [5:0] code_held;
+    logic [5:0] code_stored;
+    logic [5:0] code_next;
     logic       search_on;
 
     assign hold = pd || !rst_n;
@@ -68,8 +69,18 @@ module kiln_always_on (
     assign sw_rst_n = awake;
 
     // code and cal_err, written only by the search's load strobes
+    // The kit has no flop with a set, so the top bit, which resets to 1, is stored inverted, and
+    // the switched part sends it inverted too. The code bits from vdd_sw then meet only a mux input
+    // that search_on deselects. Synthesis would otherwise invert the top bit from vdd_sw ahead of
+    // the mux, so its inverter is placed by hand.
     assign search_on = sw_search && awake;
-    assign code      = search_on ? sw_trial_code : code_held;
+    assign code_next = search_on ? sw_trial_code : code_stored;
+    assign code[4:0] = code_next[4:0];
+
+    sg13g2_inv_1 code_top (
+        .Y(code[5]),
+        .A(code_next[5])
+    );
 
     sg13g2_lgcp_1 code_gate (
         .GCLK(code_clk),
@@ -85,9 +96,9 @@ module kiln_always_on (
 
     always_ff @(posedge code_clk or negedge rst_n) begin
         if (!rst_n)
-            code_held <= 6'd32;
+            code_stored <= 6'd0;
         else
-            code_held <= code;
+            code_stored <= code_next;
     end
 
     // The search loads cal_err twice: cleared in its first cycle, before a trial drives the code,
@@ -100,13 +111,15 @@ module kiln_always_on (
     end
 
     // isolation: power-down levels while the switched part is off or in reset
+    // Every input from vdd_sw meets awake in the same first stage (an AND or a NAND), so no
+    // inverter ever sees the sinking rail.
     assign en     = sw_en && awake;
-    assign rst_b  = sw_rst_b || !awake;
-    assign pre_b  = sw_pre_b || !awake;
+    assign rst_b  = !(sw_frame_reset && awake);
+    assign pre_b  = !(sw_precharge && awake);
     assign rsel   = sw_rsel & {8{awake}};
     assign sae    = sw_sae && awake;
     assign dout   = sw_dout && awake;
     assign dvalid = sw_dvalid && awake;
-    assign busy   = sw_busy || !awake;
+    assign busy   = !(sw_ready && awake);
 
 endmodule

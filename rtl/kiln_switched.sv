@@ -22,13 +22,13 @@ module kiln_switched (
     output logic       code_load,
     output logic       err_load,
     output logic       en,
-    output logic       rst_b,
-    output logic       pre_b,
+    output logic       frame_reset,
+    output logic       precharge,
     output logic [7:0] rsel,
     output logic       sae,
     output logic       dout,
     output logic       dvalid,
-    output logic       busy
+    output logic       ready
 );
 
     // jobs; the top bit of the idle and search codes keeps expose
@@ -251,21 +251,25 @@ module kiln_switched (
     // to the always-on part
     // On the last decision the trial bus already carries the kept code, which the always-on part
     // loads on the same clock edge as the search ends.
+    // The top bit leaves inverted, as the always-on part stores it.
     assign search     = searching && trial != 6'd0;
-    assign trial_code = (decided && last_trial) ? trial_kept : trial;
+    assign trial_code = ((decided && last_trial) ? trial_kept : trial) ^ 6'b100000;
     assign code_load  = decided && last_trial;
     assign err_load   = (searching && trial == 6'd0) || timed_out;
 
     // outputs
     // A search admits triggers only while a trial waits for its decision, so the delay line
-    // idles while the DAC settles.
-    assign en     = exposing || (waiting && !decided);
-    assign rst_b  = !(framing && timer >= 6'd3 && timer <= 6'd5);
-    assign pre_b  = !(reading && (timer < 6'd2 || (!read_step[0] && timer <= 6'd16)));
-    assign rsel   = selecting ? (8'b1 << read_step[3:1]) : 8'b0;
-    assign sae    = selecting && sae_late;
-    assign dvalid = reading && timer >= 6'd4 && !read_step[0];
-    assign busy   = waking || searching || framing || reading
-                    || cal_pending || read_pending || frame_pending;
+    // idles while the DAC settles. The lines that rest high at the column (rst_b, pre_b, busy)
+    // leave this part active high, so that the always-on part can isolate every line with a
+    // gate whose other input blocks it: an inverter fed from vdd_sw would conduct while the rail
+    // sinks through mid-level.
+    assign en          = exposing || (waiting && !decided);
+    assign frame_reset = framing && timer >= 6'd3 && timer <= 6'd5;
+    assign precharge   = reading && (timer < 6'd2 || (!read_step[0] && timer <= 6'd16));
+    assign rsel        = selecting ? (8'b1 << read_step[3:1]) : 8'b0;
+    assign sae         = selecting && sae_late;
+    assign dvalid      = reading && timer >= 6'd4 && !read_step[0];
+    assign ready       = !(waking || searching || framing || reading
+                           || cal_pending || read_pending || frame_pending);
 
 endmodule
