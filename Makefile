@@ -100,7 +100,7 @@ stimulus: tools/column_stimulus.py
 CROSSINGS := ss_cold ff_hot_low ss_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := pixel dead_time sense_amp sampler gate_gen power_switch
 
-crossings: setup all
+crossings: setup all layout
 	@for corner in $(CROSSINGS); do \
 	    signoff sim tools/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	        --out build/crossings/$$corner || exit 1; \

@@ -25,14 +25,15 @@ xpix5 cath5 vq arm_hb off_h vcas gate rst_b rsel5 bl vdd vddh vss kiln_pixel
 xpix6 cath6 vq arm_hb off_h vcas gate rst_b rsel6 bl vdd vddh vss kiln_pixel
 xpix7 cath7 vq arm_hb off_h vcas gate rst_b rsel7 bl vdd vddh vss kiln_pixel
 
-* wire of pixels 4 to 7, 80 um of each line at 0.15 fF/um
-xw_vq vq vss cparasitic c=12f
-xw_arm arm_hb vss cparasitic c=12f
-xw_off off_h vss cparasitic c=12f
-xw_vcas vcas vss cparasitic c=12f
-xw_gate gate vss cparasitic c=12f
-xw_bl bl vss cparasitic c=8f
-xw_rst rst_b vss cparasitic c=12f
+* wire of pixels 4 to 7, four drawn pixel tiles of 36.6 um
+* Each line carries what the extracted strip gives it over its four pixels (Magic, capacitance only).
+xw_vq vq vss cparasitic c=20f
+xw_arm arm_hb vss cparasitic c=28f
+xw_off off_h vss cparasitic c=27f
+xw_vcas vcas vss cparasitic c=26f
+xw_gate gate vss cparasitic c=41f
+xw_bl bl vss cparasitic c=18f
+xw_rst rst_b vss cparasitic c=30f
 xw_sel4 rsel4 vss cparasitic c=3f
 xw_sel5 rsel5 vss cparasitic c=3f
 xw_sel6 rsel6 vss cparasitic c=3f
@@ -40,7 +41,7 @@ xw_sel7 rsel7 vss cparasitic c=3f
 
 * replica beyond pixel 7, read back at the foot
 xrep vq arm_hb off_h vcas rep vdd vddh vss kiln_replica
-* 180 um return wire from the replica to the sampler
-xw_rep rep vss cparasitic c=27f
+* return wire from the replica to the sampler, 340 um up the column at 0.15 fF/um
+xw_rep rep vss cparasitic c=51f
 xsamp rep ref samp vdd vss kiln_sampler
 .ends kiln_column
