@@ -36,8 +36,9 @@ xdetp det detb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 
 * hold-off: slow fall of d1b after det rises, fast rise when det clears
 * The long device hangs from d1b with its gate on vdd, so det sees only a small switch
-* and cannot kick d1b through a large gate. 0.15u/14u: about 4 ns at tt.
-xhol d1b vdd dhx vss sg13_lv_nmos w=0.15u l=14u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* and cannot kick d1b through a large gate. 0.15u/7u: about 2 ns at tt. The 14u device of the
+* first cut pushed the re-arm past the window's end at ss, 1.08 V and 105 C on the drawn strip.
+xhol d1b vdd dhx vss sg13_lv_nmos w=0.15u l=7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.3u/0.13u switch, and a pull-up that restores d1b within about 0.2 ns when det clears
 xhon dhx det vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhop d1b det vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -567,7 +567,7 @@ def pixel_tile():
         ], gap=0.9),
         # d1b sets the hold-off time, so all five of its terminals meet in the channel above this row
         Row("nlv", [
-            mos("nmos", "dhx", "vdd", "d1b", "0.15u", "14u", flip=True),
+            mos("nmos", "dhx", "vdd", "d1b", "0.15u", "7u", flip=True),
             mos("nmos", "rch", "d1b", "vss", "0.3u", lv),
             mos("nmosHV", "rch_h", "d1b", "vss", "1u", hv),
         ], gap=0.6),

@@ -14,6 +14,8 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Stored hit rises more than its budget (open).** After that change the retention bench at ff_hot (schematic) measured a stored hit at 0.15 V after 10 us, against a budget of 100 mV of rise, although both rows still read right. The bitline is held precharged through the exposure, so the select device leaks about 0.6 nA into a hit at 105 C, and each window adds a little charge through the gate device. A thick-oxide select device or a single det device in place of the stack would each remove one of the two terms; neither is taken yet.
 
+**Re-arm after the window's end at ss, 1.08 V and 105 C (drawn strip).** The crossing run (make crossings, ss_hot_low) measured a dead time of 49 ns on the extracted strip, because the recharge pulse came after gate fell and the pixel re-armed only in the next window. On the drawn strip det kicks d1b about 0.4 V above vdd as it rises, and the 0.15u/14u hold-off device then needs about 5 ns at 105 C to bring d1b down to the recharge inverter's trip point. A 10u device still missed the window. With 0.15u/7u the same case measures 7.2 ns, the five corners 3.8 to 5.5 ns (dead_time bench, extracted strip, 2026-12-21), and det still lasts 4.4 ns at ff_hot, more than twice the time the stack needs to empty the storage node. The case is kept as the row dead_time_ss_hot.
+
 ## Sense amplifier
 
 **Systematic offset of 40 mV from kickback.** The first cut had a 2u/0.13u tail and 4u/0.5u inputs, and the decision flipped 40 mV above vref at tt. As the tail pulled the pair's source node down, the input gate dragged the floating bitline down by about 230 mV within half a nanosecond, while the bench held vref stiff. We made the tail weak (0.5u/1u), halved the input gate area, and gave vref its own 25 fF behind 50 kOhm inside the cell, so both inputs take a like kick. The flip now sits within 2 mV of vref at tt, ss_cold and ff_hot, and moves by about 2 mV for every fF the bitline is off from 30 fF.
@@ -62,6 +64,20 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **End-of-window order (open).** gate falls, then off_h rises 0.7 to 1.1 ns later and vq 0.3 ns after that, because both hv edges come from the same tap as gate and pass through the shifters and drivers. The order holds at every corner, but the gap is not the 0.5 ns of the timing table.
 
+**Search stalled in its last trial.** With cal moved to 550 ns, the first-cut sampler held the last trial at fs_hot (code 31) from 1.83 us to the end of the trim run, and at tt the run stopped with "timestep too small" in the last trial (trim bench, schematic). The search converges onto the point where the replica edge meets ref, so its last trials hand the sampler an edge within a few ps of its clock. The replica's 0.3u inverter took about 300 ps to swing the 27 fF return wire, and while d fell and its local complement rose, both input devices of the StrongARM were nearly off. The side whose input turned off lost its path to the tail, and both outputs hovered near mid-rail. The sampler bench measured 867 ps from the clock edge to a settled q with the edge 1 ps from balance (tt), with a regeneration time constant of about 170 ps. The replica now drives the return wire through a two-inverter buffer, the sampler has a bridge device between the drains of its input pair (so each side keeps a path to the tail) and a clock buffer that matches the replica's buffer. Every trial now takes 570 to 630 time points at tt, sf_cold and fs_hot, and the fs_hot run takes under 3 minutes.
+
+**Sampler still slow near balance at ss_cold.** The resolution time with the edge 1 ps from balance is 474 ps at tt, 323 ps at ff_hot and 1031 ps at ss_cold (sampler bench, schematic). At 1.08 V and -40 C the latch's metastable point sits at about 0.55 V, where both devices are in weak inversion, and the time constant stays near 140 ps whatever the sizes (tail, input pair and latch were each scaled by up to three). An edge would have to land within about 3e-5 ps of balance for the decision to take 2.5 ns.
+
+**Sampler decision offset.** Taken at the replica's sense output (the buffer's input), the decision now lands 1.6 ps after ref at tt, 15.6 ps at ss_cold, -0.9 ps at ff_hot, 20.3 ps at sf_cold and -9.2 ps at fs_hot (sampler bench, schematic). The clock buffer and the replica's buffer are the same two inverters, so their delays cancel at every corner.
+
+**vcas sagged in operation.** In the trim bench at sf_cold, vcas sat at 1.63 V during the windows against 1.94 V at the operating point, and the replica's output fell 330 ps after its cathode instead of the 150 ps that the gate_gen bench measured. Every window kicks vcas down through the eight cascode gates, and the 0.2 uA mirror needed about 150 ns to pull it back, while the diode clamps any kick upward at once. The generator now runs on 2 uA with a diode four times wider.
+
+**Arming pulse lost at ss and 105 C.** At the slow corner with 1.08 V and 3.0 V but 105 C, sarm was about 0.4 ns wide (0.84 ns at ss_cold), armo_b fell only to about 1.3 V and arm_hb dipped by 50 mV, so the cathodes armed through Rq alone, the search ended at code 63 with pixel 7 armed 8.5 ns after trig, and one early photon was lost. The timed pulse end gets shorter hot while the shifter gets slower. The pulse now ends only after the arm driver has been seen on (armm high, sensed through an hv NMOS into a latched lv node), and at the timed end, whichever comes later. arm_hb now stays low for 1.13 to 1.15 ns at tt and 1.53 ns at ss and 105 C, and reaches -13 mV there (gate_gen bench, codes 0 to 63, schematic).
+
+**Early photons lost behind a long arm pulse.** With the longer pulse, all three early photons were lost at tt and at ss and 105 C (trim bench). A photon during the pulse collapses its cathode to about 0.3 V against the arming device, but once arm_hb rises the arming device recharges the cathode within a few hundred ps, and the gate tap rose after that, so det never saw gate and the low cathode together. gate now opens when the pulse end is sent (sarm falls after the driver has been seen on) and vq is up, and closes at the end tap. The gate tap's stage remains as the first stage of the window end.
+
+**Trim range short at ss and 105 C.** With the robust pulse, code 63 armed pixel 7 at 5.12 ns at ss and 105 C (gate_gen bench, schematic), because the part of the arming delay that does not scale with the current runs from about 1.8 ns at ff_hot to 3.0 ns there. The DAC's fixed part went from 70 units to 45, the arming and clamp-release MIMs were scaled to 0.75 of their area and the window end's MIM with them, and the unstarved stages got 15 units in place of 12. A first try that raised the unit current instead (a 23-unit reference diode) broke the DAC at ss_cold (a 47 to 48 step of 3.2 LSB, dac bench), because vbn rose and the DAC sources ran out of headroom; the starving diode now has 12 units and the stage devices were scaled with it.
+
 ## Column and benches
 
 **Icarus shim reported time reversals.** With a 1 ns largest step the column bench printed "time reversal in Icarus Shim VPI" a few times a run, and every such line voids a run. ngspice can step back by up to one time point after the co-simulated logic has moved on, and the shim reports any step back longer than its tick, which was the 1 ps precision of the RTL. The co-simulation build now compiles copies of the RTL and the kit's cell models at a 1 ns precision (build/logic/cosim), so the shim's tick is 1 ns and the benign step-backs stay quiet. The RTL's own testbenches keep 1 ps.
@@ -81,6 +97,12 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Trim bench slow at fs_hot (open).** The trim run at fs_hot took more than 20 minutes of one core, against 3 to 4 minutes at the other corners, and was cut by the bench's time limit. A run of the same deck stopped at 1.85 us went through in a few minutes, so the slow stepping comes later in the search. The limit is now 45 minutes; the cause is not found yet. Two of the eight mismatch samples at tt step just as slowly.
 
 **Wake run stops at sf_cold (open).** The wake bench at sf_cold stopped at 3.81 us with "timestep too small, cause unrecorded", after the decoupling capacitor went onto the bias block's mirror node; before that change the same corner ran through (497 ns) while tt and ss_cold stopped. These stops move from corner to corner with small changes of the bench, which points at the stepping around the co-simulated logic's events rather than at one node of the circuit.
+
+**Trim and wake decks ran twice.** In batch mode ngspice runs a .tran line again after a control block that has already run it. The second run could not start the co-simulated logic ("This VVP simulation has already run"), doubled the CPU time, and its .meas lines then failed ("insertnumber: fails"). Both decks now start the transient and take their measures from the control block alone.
+
+**Early photons on the drawn strip.** Once the strip's extracted netlist stood in for its schematic, the trim bench's probes of the memories of pixels 0 and 2 failed, because the extracted netlist has no hierarchical mem node. The early photons now go to pixels 4, 5 and 6, and pixel 7 stays dark and must read empty.
+
+**Window latch set at the operating point.** With rst_n high from time zero, the gate_gen bench found the window latch set at ss and 105 C, so the line ran from t = 0 and code 32 armed 2.7 ns after trig. The bench now holds reset through the operating point and releases it before the first trigger.
 
 ## Strip layout
 
