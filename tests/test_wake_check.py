@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from wake_check import wake_time_ns, window_delays  # noqa: E402
+from wake_check import busy_at_requests, wake_time_ns, window_delays  # noqa: E402
 
 
 def trace(delays_ns, period=50e-9, first=100e-9, vdd=1.2, vddh=3.3):
@@ -46,3 +46,12 @@ def test_early_and_late_both_miss():
 def test_windows_before_the_moment_are_left_out():
     time, trig, cathode = trace([6.0, 5.0, 5.0])
     assert len(window_delays(time, trig, cathode, 1.2, 3.3, after=120e-9)) == 2
+
+
+def test_frame_while_busy_is_caught():
+    time = [0.0, 100e-9, 101e-9, 600e-9, 601e-9, 700e-9, 701e-9, 900e-9]
+    busy = [1.2, 1.2, 1.2, 1.2, 0.0, 0.0, 0.0, 0.0]
+    early = [0.0, 0.0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2]
+    late = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.2, 1.2]
+    assert busy_at_requests(time, early, busy, 1.2) == [pytest.approx(100.5e-9)]
+    assert busy_at_requests(time, late, busy, 1.2) == []

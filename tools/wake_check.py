@@ -38,6 +38,11 @@ def wake_time_ns(delays, pd_fall):
     return (settled[0] + settled[1] * 1e-9 - pd_fall) * 1e9
 
 
+def busy_at_requests(time, frame, busy, vdd):
+    """Frame rises that found busy high; the logic drops those requests."""
+    return [moment for moment in crossings(time, frame, vdd / 2) if value_at(time, busy, moment) > vdd / 2]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vddh = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDH"])
@@ -48,6 +53,12 @@ def main():
         falls = crossings(time, column(table, "pd"), vdd / 2, rising=False)
         if not rises or not falls:
             raise WaveformError("pd never rises and falls")
+        frame = column(table, "frame")
+        if not [moment for moment in crossings(time, frame, vdd / 2) if moment > falls[-1]]:
+            raise WaveformError("no frame after pd falls")
+        dropped = busy_at_requests(time, frame, column(table, "busy"), vdd)
+        if dropped:
+            raise WaveformError(f"busy is high when frame rises at {dropped[0] * 1e9:.1f} ns, the request is lost")
         delays = window_delays(time, column(table, "trig"), column(table, "cath7"), vdd, vddh, falls[-1])
         # pd closes a window in flight: 3 ns after pd rises the cathode is clamped and gate is low
         closed_cathode = value_at(time, column(table, "cath7"), rises[0] + 3e-9)
