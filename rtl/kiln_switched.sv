@@ -32,13 +32,15 @@ module kiln_switched (
 );
 
     // jobs; the top bit of the idle and search codes keeps expose
-    localparam logic [2:0] IDLE      = 3'b000;
-    localparam logic [2:0] EXPOSE    = 3'b100;
+    // Every flop of this part resets to 0, so the wake-up job is 000. The power bench relies on
+    // it: it starts the netlist in the state the wake-up leaves by setting named flops.
+    localparam logic [2:0] WAKE      = 3'b000;
+    localparam logic [2:0] IDLE      = 3'b010;
+    localparam logic [2:0] EXPOSE    = 3'b110;
     localparam logic [2:0] SEARCH    = 3'b001;
     localparam logic [2:0] SEARCH_X  = 3'b101;
-    localparam logic [2:0] WAKE      = 3'b010;
     localparam logic [2:0] FRAME     = 3'b011;
-    localparam logic [2:0] READ      = 3'b110;
+    localparam logic [2:0] READ      = 3'b100;
 
     // The hold-off starts when the always-on part releases this part's reset, 7 to 8 clocks
     // after pd falls, so with 40 it ends 48 to 49 clocks after pd falls, as the bias needs.
@@ -49,7 +51,7 @@ module kiln_switched (
     logic [2:0] job;
     logic       cal_sync, read_sync, frame_sync;
     logic       cal_pending, read_pending, frame_pending;
-    logic       blocked;
+    logic       accepting;
     logic [1:0] win_sync;
 
     logic [5:0] timer;
@@ -110,8 +112,8 @@ module kiln_switched (
     // requests
     // A request is taken once it has fallen again, so a long pulse runs one job. A request that
     // comes while another job runs is held and runs afterwards, cal first, then frame, then read.
-    // One raised during the wake-up hold-off is dropped: blocked stays set until every request
-    // line seen in the hold-off has fallen.
+    // One raised during the wake-up hold-off is dropped: requests are accepted again only once
+    // every request line seen in the hold-off has fallen.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cal_sync      <= 1'b0;
@@ -120,23 +122,23 @@ module kiln_switched (
             cal_pending   <= 1'b0;
             read_pending  <= 1'b0;
             frame_pending <= 1'b0;
-            blocked       <= 1'b1;
+            accepting     <= 1'b0;
             win_sync      <= 2'b00;
         end else begin
             cal_sync   <= cal;
             read_sync  <= read;
             frame_sync <= frame;
             win_sync   <= {win_sync[0], win};
-            blocked    <= waking || (blocked && (cal_sync || read_sync || frame_sync));
-            if (cal_sync && !blocked)
+            accepting  <= !waking && (accepting || !(cal_sync || read_sync || frame_sync));
+            if (cal_sync && accepting)
                 cal_pending <= 1'b1;
             else if (start_search)
                 cal_pending <= 1'b0;
-            if (read_sync && !blocked)
+            if (read_sync && accepting)
                 read_pending <= 1'b1;
             else if (start_read)
                 read_pending <= 1'b0;
-            if (frame_sync && !blocked)
+            if (frame_sync && accepting)
                 frame_pending <= 1'b1;
             else if (start_frame)
                 frame_pending <= 1'b0;

@@ -8,7 +8,8 @@ set top $::env(TOP)
 read_liberty -lib $liberty
 read_slang rtl/$top.sv --top $top
 hierarchy -top $top
-synth -top $top -flatten
+# keep the job encoding as written: the power bench sets the wake-up state by flop name
+synth -top $top -flatten -nofsm
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 # abc gives every flop its own copy of the inverted reset
