@@ -36,9 +36,6 @@ clo off_h 0 50f
 clv vq 0 50f
 clg gate 0 30f
 
-* As in the gate_gen bench, the shunt keeps nodes between off devices solvable at -40 C.
-.option rshunt=1e12
-
 * Only the DAC output changes with the code, and it comes out of vdd, so every code step shows
 * up in the supply current.
 .control

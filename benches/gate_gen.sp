@@ -1,31 +1,33 @@
-* gate_gen: window edges at the far end of the column, fixed trim code
+* gate_gen: window edges at the far end of the column, at trim codes 0, 32 and 63
 
 .param code=32
 .include ../cells/kiln_gate_gen.sp
 .include ../cells/kiln_pixel.sp
 .include ../cells/kiln_replica.sp
 .include ../cells/kiln_sampler.sp
+.include iref_source.sp
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
-virs vdda 0 {vdd}
-iref vdda irefs 10u
-rirs vdda irefs 10meg
-rir irefs iref 1k
+* the chip's bias block, its reference branch on a supply of its own
+vddb vddb 0 {vdd}
+xiref iref vdd vddb iref_source
 
-* controls through 1 kOhm
+* controls through 200 Ohm
 * a second trigger edge at 9 ns falls inside the window and must be ignored
-vtrig trigs 0 pwl(0 0 1n 0 1.08n {vdd} 4n {vdd} 4.08n 0 9n 0 9.08n {vdd})
-rtrig trigs trig 1k
-vref refs 0 pwl(0 0 6n 0 6.08n {vdd})
-rref refs ref 1k
+vtrig trigs 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0 9n 0 9.1n {vdd})
+rtrig trigs trig 200
+vref refs 0 pwl(0 0 6n 0 6.1n {vdd})
+rref refs ref 200
 ven ens 0 {vdd}
-ren ens en 1k
+ren ens en 200
 vpd pds 0 0
-rpd pds pd 1k
-vrst rsts 0 {vdd}
-rrst rsts rst_n 1k
+rpd pds pd 200
+* Reset is held through the operating point and released before the first trigger, so the
+* window latch starts clear instead of wherever the operating point leaves it.
+vrst rsts 0 pwl(0 0 0.4n 0 0.5n {vdd})
+rrst rsts rst_n 200
 vb0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -58,44 +60,56 @@ xwgate gate 0 cparasitic c=24f
 
 * replica beyond pixel 7 and its return wire to the sampler
 xrep vq arm_hb off_h vcas rep vdd vddh 0 kiln_replica
-xwrep rep 0 cparasitic c=27f
+xwrep rep 0 cparasitic c=51f
 xsamp rep ref samp vdd 0 kiln_sampler
 
-* At -40 C the nodes between off devices carry no junction conductance in the OSDI models,
-* and the operating point fails at ss_cold without a shunt. 1 TOhm to ground is far below
-* any leakage that matters here.
-.option rshunt=1e12
-
-.save v(trig) v(off_h) v(arm_hb) v(vq) v(gate) v(c7) v(rep) v(samp) v(win) v(vcas)
+.save v(trig) v(off_h) v(arm_hb) v(vq) v(gate) v(c7) v(rep) v(samp) v(win) v(vcas) v(vdd) v(vddh)
 .tran 20p 30n
 
-.meas tran t_trig when v(trig)={vdd/2} rise=1
-.meas tran off_fall when v(off_h)={vddh/2} fall=1
-.meas tran armhb_fall when v(arm_hb)={vddh/2} fall=1
-.meas tran armhb_rise when v(arm_hb)={vddh/2} rise=1
-.meas tran cath_rise when v(c7)={vddh/2} rise=1
-.meas tran vq_rise when v(vq)={vddh/2} rise=1
-.meas tran gate_rise when v(gate)={vdd/2} rise=1
-.meas tran gate_fall when v(gate)={vdd/2} fall=1
-.meas tran off_rise when v(off_h)={vddh/2} rise=1
-.meas tran vq_fall when v(vq)={vddh/2} fall=1
-.meas tran rep_fall when v(rep)={vdd/2} fall=1
-.meas tran vcas_v find v(vcas) at=0.9n
-.meas tran samp_at_ref_v find v(samp) at=8n
-.meas tran second_trig_gate_v find v(gate) at=22n
-
-* figures
-.meas tran t_offh_fall_ns param='(off_fall-t_trig)*1e9'
-.meas tran t_armhb_fall_ns param='(armhb_fall-t_trig)*1e9'
-.meas tran t_arm_ns param='(cath_rise-t_trig)*1e9'
-.meas tran t_vq_rise_ns param='(vq_rise-t_trig)*1e9'
-.meas tran t_gate_rise_ns param='(gate_rise-t_trig)*1e9'
-.meas tran t_gate_fall_ns param='(gate_fall-t_trig)*1e9'
-.meas tran t_offh_rise_ns param='(off_rise-t_trig)*1e9'
-.meas tran t_vq_fall_ns param='(vq_fall-t_trig)*1e9'
-.meas tran t_rep_fall_ns param='(rep_fall-t_trig)*1e9'
-.meas tran arm_pulse_ns param='(armhb_rise-armhb_fall)*1e9'
-.meas tran arm_lead_ns param='(gate_rise-cath_rise)*1e9'
-.meas tran window_ns param='(gate_fall-gate_rise)*1e9'
+.control
+* the arming edge at both ends of the trim and at mid-code, and the window's width
+foreach code 0 32 63
+  alterparam code = $code
+  reset
+  tran 20p 30n
+  let half = v(vdd)[0] / 2
+  let halfh = v(vddh)[0] / 2
+  set halfv = "$&half"
+  set halfhv = "$&halfh"
+  meas tran t_trig when v(trig)=$halfv rise=1
+  meas tran off_fall when v(off_h)=$halfhv fall=1
+  meas tran armhb_fall when v(arm_hb)=$halfhv fall=1
+  meas tran armhb_rise when v(arm_hb)=$halfhv rise=1
+  meas tran cath_rise when v(c7)=$halfhv rise=1
+  meas tran vq_rise when v(vq)=$halfhv rise=1
+  meas tran gate_rise when v(gate)=$halfv rise=1
+  meas tran gate_fall when v(gate)=$halfv fall=1
+  meas tran off_rise when v(off_h)=$halfhv rise=1
+  meas tran vq_fall when v(vq)=$halfhv fall=1
+  meas tran rep_fall when v(rep)=$halfv fall=1
+  meas tran vcas_v find v(vcas) at=0.9n
+  meas tran samp_at_ref_v find v(samp) at=8n
+  meas tran second_trig_gate_v find v(gate) at=22n
+  let t_offh_fall_ns_code$code = (off_fall-t_trig)*1e9
+  let t_armhb_fall_ns_code$code = (armhb_fall-t_trig)*1e9
+  let t_arm_ns_code$code = (cath_rise-t_trig)*1e9
+  let t_vq_rise_ns_code$code = (vq_rise-t_trig)*1e9
+  let t_gate_rise_ns_code$code = (gate_rise-t_trig)*1e9
+  let t_gate_fall_ns_code$code = (gate_fall-t_trig)*1e9
+  let t_offh_rise_ns_code$code = (off_rise-t_trig)*1e9
+  let t_vq_fall_ns_code$code = (vq_fall-t_trig)*1e9
+  let t_rep_fall_ns_code$code = (rep_fall-t_trig)*1e9
+  let arm_pulse_ns_code$code = (armhb_rise-armhb_fall)*1e9
+  let arm_lead_ns_code$code = (gate_rise-cath_rise)*1e9
+  let window_ns_code$code = (gate_fall-gate_rise)*1e9
+  let arm_hb_low_v_code$code = vecmin(v(arm_hb))
+  let vcas_v_code$code = vcas_v
+  let samp_at_ref_v_code$code = samp_at_ref_v
+  let second_trig_gate_v_code$code = second_trig_gate_v
+  print arm_hb_low_v_code$code vcas_v_code$code samp_at_ref_v_code$code second_trig_gate_v_code$code
+  print t_offh_fall_ns_code$code t_armhb_fall_ns_code$code t_arm_ns_code$code t_vq_rise_ns_code$code t_gate_rise_ns_code$code t_gate_fall_ns_code$code t_offh_rise_ns_code$code t_vq_fall_ns_code$code t_rep_fall_ns_code$code arm_pulse_ns_code$code arm_lead_ns_code$code window_ns_code$code
+  setplot const
+end
+.endc
 
 .end

@@ -7,10 +7,9 @@ kiln-gate trim: search co-simulated with the column, then the gate delay at the 
 * trig-to-clk phase in ns; the search must land the same at any phase
 .param phase=0
 
-* Some mismatch samples stopped with 'timestep too small' at the bias block's mirror node
-* during the search; a junction gmin of 10 pS carries them through.
-.option gmin=1e-11
-.param t_cal=30n t_frame=2500n t_measure=2600n
+* The logic holds busy for up to 500 ns after reset and drops a request raised meanwhile,
+* so cal comes at 550 ns.
+.param t_cal=550n t_frame=2900n t_measure=3000n
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -53,50 +52,96 @@ xw_err cal_err 0 cparasitic c=10f
 
 xspad0 cath0 anode 0 spad
 xspad1 cath1 anode 0 spad
-* photons between arming and gate rising in the measured window must be stored (5.2, 5.45, 5.6 ns)
-vph2 ph2 0 pwl(0 0 {t_measure+5.2n} 0 {t_measure+5.3n} 1 {t_measure+5.5n} 1 {t_measure+5.6n} 0)
-vph4 ph4 0 pwl(0 0 {t_measure+5.45n} 0 {t_measure+5.55n} 1 {t_measure+5.75n} 1 {t_measure+5.85n} 0)
-vph6 ph6 0 pwl(0 0 {t_measure+5.6n} 0 {t_measure+5.7n} 1 {t_measure+5.9n} 1 {t_measure+6.0n} 0)
-xspad2 cath2 anode ph2 spad
+xspad2 cath2 anode 0 spad
 xspad3 cath3 anode 0 spad
+* Photons between arming and gate rising in the measured window must be stored (5.2, 5.45 and
+* 5.6 ns after trig). They go to pixels outside the drawn strip, whose extracted netlist has no
+* mem node to probe. Pixel 7 stays dark and must read empty.
+vph4 ph4 0 pwl(0 0 {t_measure+5.45n} 0 {t_measure+5.55n} 1 {t_measure+5.75n} 1 {t_measure+5.85n} 0)
+vph5 ph5 0 pwl(0 0 {t_measure+5.2n} 0 {t_measure+5.3n} 1 {t_measure+5.5n} 1 {t_measure+5.6n} 0)
+vph6 ph6 0 pwl(0 0 {t_measure+5.6n} 0 {t_measure+5.7n} 1 {t_measure+5.9n} 1 {t_measure+6.0n} 0)
 xspad4 cath4 anode ph4 spad
-xspad5 cath5 anode 0 spad
+xspad5 cath5 anode ph5 spad
 xspad6 cath6 anode ph6 spad
 xspad7 cath7 anode 0 spad
 
-.save v(trig) v(ref) v(cath0) v(cath1) v(cath2) v(cath3) v(cath4) v(cath5) v(cath6) v(cath7) v(xcol.gate)
-+ v(xcol.xstrip.xpix0.mem) v(xcol.xstrip.xpix2.mem) v(xcol.xpix4.mem) v(xcol.xpix6.mem) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(busy) v(cal_err)
-.tran 2n 2650n
+.save v(vdd) v(vddh) v(trig) v(ref) v(frame) v(cath0) v(cath1) v(cath2) v(cath3) v(cath4) v(cath5) v(cath6)
++ v(cath7) v(xcol.gate) v(xcol.xpix4.mem) v(xcol.xpix5.mem) v(xcol.xpix6.mem) v(xcol.xpix7.mem)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(busy) v(cal_err) v(cal) v(samp) v(xcol.rep)
 
-* searched code, read once the search is over
-.meas tran b0 find v(code0) at={t_frame}
-.meas tran b1 find v(code1) at={t_frame}
-.meas tran b2 find v(code2) at={t_frame}
-.meas tran b3 find v(code3) at={t_frame}
-.meas tran b4 find v(code4) at={t_frame}
-.meas tran b5 find v(code5) at={t_frame}
-.meas tran code param='(b0>vdd/2)+2*(b1>vdd/2)+4*(b2>vdd/2)+8*(b3>vdd/2)+16*(b4>vdd/2)+32*(b5>vdd/2)'
-.meas tran busy_end find v(busy) at={t_frame}
-.meas tran cal_err_flag find v(cal_err) at={t_frame}
+* The analysis and the measures are started here and not by .tran and .meas lines, because in
+* batch mode ngspice would run a .tran line a second time after the control block, and the
+* co-simulated logic cannot be started twice.
+* The largest step is 0.5 ns. With 2 ns, some corners stopped with 'timestep too small' a few ns
+* after a trigger edge, where a long step had to be cut back onto a source corner or an event of
+* the co-simulated logic.
+.control
+tran 2n 3050n 0 0.5n
 
-* the first window after the frame reset
-.meas tran t_trig when v(trig)='vdd/2' rise=1 td={t_measure}
-.meas tran t_ref when v(ref)='vdd/2' rise=1 td={t_measure}
-.meas tran t0 when v(cath0)='vddh/2' rise=1 td={t_measure}
-.meas tran t1 when v(cath1)='vddh/2' rise=1 td={t_measure}
-.meas tran t2 when v(cath2)='vddh/2' rise=1 td={t_measure}
-.meas tran t3 when v(cath3)='vddh/2' rise=1 td={t_measure}
-.meas tran t4 when v(cath4)='vddh/2' rise=1 td={t_measure}
-.meas tran t5 when v(cath5)='vddh/2' rise=1 td={t_measure}
-.meas tran t6 when v(cath6)='vddh/2' rise=1 td={t_measure}
-.meas tran t7 when v(cath7)='vddh/2' rise=1 td={t_measure}
-.meas tran t_gate when v(xcol.gate)='vdd/2' rise=1 td={t_measure}
-.meas tran ref_lag_ns param='(t_ref-t_trig)*1e9'
-.meas tran gate_delay_ns param='(t7-t_trig)*1e9'
-.meas tran mem0 find v(xcol.xstrip.xpix0.mem) at={t_measure+40n}
-.meas tran mem2 find v(xcol.xstrip.xpix2.mem) at={t_measure+40n}
-.meas tran mem4 find v(xcol.xpix4.mem) at={t_measure+40n}
-.meas tran mem6 find v(xcol.xpix6.mem) at={t_measure+40n}
-.meas tran early_photons_lost param='(mem2>vdd/2)+(mem4>vdd/2)+(mem6>vdd/2)+(mem0<vdd/2)'
-.meas tran arm_lead_ps param='(t_gate-max(max(max(t0,t1),max(t2,t3)),max(max(t4,t5),max(t6,t7))))*1e12'
+* every time point of the search, for the trial count
+set wr_singlescale
+set wr_vecnames
+wrdata trim.txt cal busy code0 code1 code2 code3 code4 code5 samp xcol.rep
+
+let half = v(vdd)[0] / 2
+let halfh = v(vddh)[0] / 2
+set halfv = "$&half"
+set halfhv = "$&halfh"
+
+* searched code, read when the frame starts
+meas tran t_frame when v(frame)=$halfv rise=1
+set framev = "$&t_frame"
+meas tran b0 find v(code0) at=$framev
+meas tran b1 find v(code1) at=$framev
+meas tran b2 find v(code2) at=$framev
+meas tran b3 find v(code3) at=$framev
+meas tran b4 find v(code4) at=$framev
+meas tran b5 find v(code5) at=$framev
+meas tran busy_end find v(busy) at=$framev
+meas tran cal_err_flag find v(cal_err) at=$framev
+let code = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half) + 16 * (b4 gt half) + 32 * (b5 gt half)
+let code_above_0 = code
+let code_below_63 = 63 - code
+
+* the first window after the frame starts, once the memories are reset
+let measured = t_frame + 95e-9
+set measuredv = "$&measured"
+meas tran t_trig when v(trig)=$halfv rise=1 td=$measuredv
+meas tran t_ref when v(ref)=$halfv rise=1 td=$measuredv
+meas tran t0 when v(cath0)=$halfhv rise=1 td=$measuredv
+meas tran t1 when v(cath1)=$halfhv rise=1 td=$measuredv
+meas tran t2 when v(cath2)=$halfhv rise=1 td=$measuredv
+meas tran t3 when v(cath3)=$halfhv rise=1 td=$measuredv
+meas tran t4 when v(cath4)=$halfhv rise=1 td=$measuredv
+meas tran t5 when v(cath5)=$halfhv rise=1 td=$measuredv
+meas tran t6 when v(cath6)=$halfhv rise=1 td=$measuredv
+meas tran t7 when v(cath7)=$halfhv rise=1 td=$measuredv
+meas tran t_gate when v(xcol.gate)=$halfv rise=1 td=$measuredv
+meas tran t_gate_fall when v(xcol.gate)=$halfv fall=1 td=$measuredv
+let read_at = t_trig + 40e-9
+set readv = "$&read_at"
+meas tran mem4 find v(xcol.xpix4.mem) at=$readv
+meas tran mem5 find v(xcol.xpix5.mem) at=$readv
+meas tran mem6 find v(xcol.xpix6.mem) at=$readv
+meas tran mem7 find v(xcol.xpix7.mem) at=$readv
+
+let ref_lag_ns = (t_ref - t_trig) * 1e9
+let gate_delay_ns = (t7 - t_trig) * 1e9
+let window_ns = (t_gate_fall - t_gate) * 1e9
+let early_photons_lost = (mem4 gt half) + (mem5 gt half) + (mem6 gt half) + (mem7 lt half)
+let armed = vector(8)
+let armed[0] = t0
+let armed[1] = t1
+let armed[2] = t2
+let armed[3] = t3
+let armed[4] = t4
+let armed[5] = t5
+let armed[6] = t6
+let armed[7] = t7
+let arm_lead_ps = (t_gate - vecmax(armed)) * 1e12
+print code code_above_0 code_below_63 busy_end cal_err_flag ref_lag_ns gate_delay_ns window_ns
+print early_photons_lost arm_lead_ps
+rusage time
+.endc
+
 .end

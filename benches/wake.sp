@@ -5,7 +5,9 @@ kiln-gate wake: power-down in a window, then wake-up to a trimmed gate edge
 .include logic_cosim.sp
 
 .param phase=0
-.param t_cal=30n t_frame=2500n t_pd=2658n t_wake=2958n
+* The logic holds busy for up to 500 ns after reset or power-down and drops a request raised
+* meanwhile, so cal comes at 550 ns and the frame after wake-up 530 ns after pd falls.
+.param t_cal=550n t_frame=2900n t_pd=3058n t_wake=3358n t_restart=3888n
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -28,10 +30,10 @@ rrst rst_s rst_n 200
 vcal cal_s 0 pwl(0 0 {t_cal-0.05n} 0 {t_cal+0.05n} {vdd} {t_cal+19.95n} {vdd} {t_cal+20.05n} 0)
 rcal cal_s cal 200
 vframe frame_s 0 pwl(0 0 {t_frame-0.05n} 0 {t_frame+0.05n} {vdd} {t_frame+19.95n} {vdd} {t_frame+20.05n} 0
-+ {t_wake+9.95n} 0 {t_wake+10.05n} {vdd} {t_wake+29.95n} {vdd} {t_wake+30.05n} 0)
++ {t_restart-0.05n} 0 {t_restart+0.05n} {vdd} {t_restart+19.95n} {vdd} {t_restart+20.05n} 0)
 rframe frame_s frame 200
 vread read 0 0
-* pd rises 8 ns into a window and falls 300 ns later; a new frame follows at once
+* pd rises 8 ns into a window and falls 300 ns later, which ends the exposure
 vpd pd_s 0 pwl(0 0 {t_pd-0.05n} 0 {t_pd+0.05n} {vdd} {t_wake-0.05n} {vdd} {t_wake+0.05n} 0)
 rpd pd_s pd 200
 vtrig trig_s 0 pulse(0 {vdd} 50n 0.1n 0.1n 5n 50n)
@@ -58,14 +60,15 @@ xspad5 cath5 anode 0 spad
 xspad6 cath6 anode 0 spad
 xspad7 cath7 anode 0 spad
 
-.tran 2n 4000n
-
+* started from the control block alone, so that batch mode runs it once, with the trim bench's
+* largest step of 0.5 ns
 .control
-save trig pd cath7 xcol.gate
-run
+save trig pd cath7 xcol.gate frame busy
+tran 2n 4250n 0 0.5n
 let gate = v(xcol.gate)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt trig pd cath7 gate
+wrdata wake.txt trig pd cath7 gate frame busy
+rusage time
 .endc
 .end

@@ -27,17 +27,18 @@ xicl iref iref vdd vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=
 * 10u/0.13u: a few mV at 13 uA with the full vdd on its gate, opens every iref copy in power-down
 xsw nsrc pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* DAC reference: 3 uA into a diode of 33 DAC units
+* DAC reference: 3 uA into a diode of 23 DAC units
 xnm vpr iref nsrc vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xpr vpr vpr vdd vdd sg13_lv_pmos w=13.2u l=6u ng=33 as=4.488p ad=4.488p ps=27.08u pd=27.08u
+xpr vpr vpr vdd vdd sg13_lv_pmos w=9.2u l=6u ng=23 as=3.128p ad=3.128p ps=19.08u pd=19.08u
 xpoff vpr pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* DAC: unit 0.4u/6u (2.4 um2, lv PMOS matches better than lv NMOS), about 90 nA
+* DAC: unit 0.4u/6u (2.4 um2, lv PMOS matches better than lv NMOS), about 130 nA
 * Each weight is one device of scaled width so that every weight draws its own mismatch.
 * Fingers of the unit width keep the narrow-width shift the same in every weight.
-* 70 units: fixed part, so code 0 to 63 spans 1.9 in current. About 1.4 ns of the line at ss_cold
-* does not scale with the current, and the wide span keeps ss_cold and ff_hot both in range.
-xp0 vbn vpr vdd vdd sg13_lv_pmos w=28u l=6u ng=70 as=9.52p ad=9.52p ps=56.68u pd=56.68u
+* 45 units: fixed part, so code 0 to 63 spans 2.4 in current. The part of the arming delay that
+* does not scale with the current runs from about 1.8 ns (ff_hot) to 3.0 ns (ss at 105 C), and
+* the wide span keeps both ends in range with about 0.2 ns to spare.
+xp0 vbn vpr vdd vdd sg13_lv_pmos w=18u l=6u ng=45 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 xp1 db0 vpr vdd vdd sg13_lv_pmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xp2 db1 vpr vdd vdd sg13_lv_pmos w=0.8u l=6u ng=2 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xp3 db2 vpr vdd vdd sg13_lv_pmos w=1.6u l=6u ng=4 as=0.544p ad=0.544p ps=3.88u pd=3.88u
@@ -53,16 +54,20 @@ xs4 db3 trim3 vbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xs5 db4 trim4 vbn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs6 db5 trim5 vbn vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* starving bias: 8 units carry the DAC current, about 1.2 uA each at code 32
-xnb vbn vbn vss vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* starving bias: 12 units carry the DAC current, about 1.1 uA each at code 32
+xnb vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=12 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xboff vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* vcas: replica of the pixel cascode, 1u/0.45u, on about 0.2 uA
-xnc vc1 iref nsrc vss sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* vcas: replica of the pixel cascode on 2 uA
+* Every window kicks vcas down through the eight cascode gates, and only the mirror current
+* pulls it back, while the diode clamps it at once when kicked up. On 0.2 uA it sagged by
+* 0.3 V in operation (trim bench, sf_cold), which slowed every sense node. 2 uA recovers a
+* window's kick in about 15 ns. The diode is widened with the current to keep its level.
+xnc vc1 iref nsrc vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkc vc2 vdd vc1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpc1 vc2 vc2 vddh vddh sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpc2 vcas vc2 vddh vddh sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdc vcas vcas vdd vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpc1 vc2 vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpc2 vcas vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdc vcas vcas vdd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xvoff vcas pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trigger one-shot
@@ -104,19 +109,19 @@ xwp win qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 * ramp shares its charge with the long starver's channel and the delay collapses.
 * The precharge devices (0.3u/0.13u) clear the line unstarved in well under a nanosecond.
 * arming tap
-* 4 units, 8.7 fF: the cathode arms at 5.0 ns near code 16 (tt)
+* 6 units, 6.6 fF: the cathode arms at 5.0 ns near code 20 (tt)
 xl1p r1 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl1s r1 vbn s1 vss sg13_lv_nmos w=2u l=4u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl1s r1 vbn s1 vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xl1n s1 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc1 r1 vss cap_cmim w=2.41u l=2.41u
+xc1 r1 vss cap_cmim w=2.09u l=2.09u
 xi1n o1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1p o1 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * clamp release tap, in parallel with the arming tap
-* 4 units, 6.6 fF: a fixed fraction of the arming delay, off_h falls about 0.5 ns before arming
+* 6 units, 5.0 fF: a fixed fraction of the arming delay, off_h falls about 0.5 ns before arming
 xl0p r0 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl0s r0 vbn s0 vss sg13_lv_nmos w=2u l=4u ng=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl0s r0 vbn s0 vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xl0n s0 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc0 r0 vss cap_cmim w=2.1u l=2.1u
+xc0 r0 vss cap_cmim w=1.82u l=1.82u
 xi0n o0 r0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi0p o0 r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * arm pulse end
@@ -128,25 +133,25 @@ xl5n s5 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xc5 rp vss cap_cmim w=1.14u l=1.14u
 xi5n ap rp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi5p ap rp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* gate opening tap
-* 8 units and no MIM: the shortest stage this structure makes, about 1.7 ns (tt)
+* window end, first stage
+* 15 units and no MIM: the shortest stage this structure makes, about 1.7 ns (tt)
 xl2p r2 o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl2s r2 vbn s2 vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl2s r2 vbn s2 vss sg13_lv_nmos w=7.5u l=4u ng=15 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xl2n s2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2n o2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p o2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * window end tap
-* 2 units, 18 fF: about 10 ns (tt); gate falls, then off_h rises and vq falls
+* 3 units, 13.5 fF: about 10 ns (tt); gate falls, then off_h rises and vq falls
 xl3p r3 o2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl3s r3 vbn s3 vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl3s r3 vbn s3 vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xl3n s3 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc3 r3 vss cap_cmim w=3.47u l=3.47u
+xc3 r3 vss cap_cmim w=3u l=3u
 xi3n o3 r3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi3p o3 r3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * latch clear
-* 8 units and no MIM: about 2 ns, after off_h and vq have turned. The ramp clears the latch directly.
+* 15 units and no MIM: about 2 ns, after off_h and vq have turned. The ramp clears the latch directly.
 xl4p r4 o3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl4s r4 vbn s4 vss sg13_lv_nmos w=4u l=4u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl4s r4 vbn s4 vss sg13_lv_nmos w=7.5u l=4u ng=15 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xl4n s4 o3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tap buffers
@@ -155,8 +160,6 @@ xb0n b0 o0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 xb0p b0 o0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xb1n b1 o1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xb1p b1 o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xb2n b2 o2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xb2p b2 o2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * tap logic: clamp release, arming level, arming pulse
 xofn1 soff b0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -172,9 +175,11 @@ xvqp2 svq o3 vqp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 xvqin svqb svq vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xvqip svqb svq vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xarn1 sarm b1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xarn2 sarm ap vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xarn2 sarm ap arn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xarn3 arn seen vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xarp1 arp b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xarp2 sarm ap arp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xarp3 sarm seen arp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xarin sarmb sarm vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xarip sarmb sarm vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -192,6 +197,17 @@ xhan1 armo_b sarm vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u p
 xhan2 armo sarmb vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xhap1 armo_b armo vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhap2 armo armo_b vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* arming seen at the driver
+* The arming pulse ends only once the shifter has turned the arm driver on (armm high), so a
+* slow shifter at low vdd and 105 C stretches the pulse instead of swallowing it. seenb is
+* precharged while the line is clear and held by a weak keeper through the window.
+xsdn seenb armm vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsdp seenb o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsin seen seenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsip seen seenb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xskn seenb seen vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xskp seenb seen vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * hv line drivers
 * Every line is driven from the shifter side that falls at the window's start, because the
@@ -212,13 +228,19 @@ xdap arm_hb armm vddh vddh sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u p
 xamp armedb svq vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xamn armedb vq vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* gate: open from the gate tap once armed, closed at the end tap
-xgn1 gpre b2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* gate: open once the arm pulse has been ended and vq is up, closed at the end tap
+* A photon during the arm pulse collapses its cathode, which the arming device then holds near
+* 0.3 V. Once arm_hb rises again, the arming device recharges the cathode within a few hundred
+* ps, so gate must already be high by then. gate therefore opens when the pulse end is sent
+* (sarm falls after the driver has been seen on), about a shifter delay before arm_hb returns.
+xgn1 gpre seenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgn2 gpre o3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgn3 gpre armedb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgp1 gp1 b2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xgp2 gp2 o3 gp1 vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xgp3 gpre armedb gp2 vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xgn4 gpre sarm vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgp1 gp1 seenb vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xgp2 gp2 o3 gp1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xgp3 gp3 armedb gp2 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xgp4 gpre sarm gp3 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xg1n gbuf gpre vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xg1p gbuf gpre vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xg2n gate gbuf vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
