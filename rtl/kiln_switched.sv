@@ -1,6 +1,7 @@
 // kiln_switched: exposure, column read and trim search, on the switched rail vdd_sw.
-// A job machine on the free-running clock takes the requests (frame, read, cal) and opens a kit
-// clock gate while a job runs; the jobs share one timer on the gated clock. The search is a
+// Request flags on the free-running clock take the requests (frame, read, cal), and a kit clock
+// gate opens while a job runs or a request waits; the job machine and the jobs' shared timer run
+// on the gated clock. The search is a
 // six-trial binary search whose decisions come from the ref domain through a toggle handshake.
 // Power-down resets this whole part, so it always wakes in the hold-off with nothing pending, and
 // the search hands its result to the always-on part through load strobes.
@@ -79,8 +80,11 @@ module kiln_switched (
     assign reading   = (job == READ);
 
     // clock gate
+    // Every flop on the free-running clock costs about 3 uW at 100 MHz, so only the request
+    // flags run on it. A waiting request opens the gate a clock before the job machine can take it.
     logic gate_open;
-    assign gate_open = (job != IDLE) && (job != EXPOSE);
+    assign gate_open = ((job != IDLE) && (job != EXPOSE))
+                       || cal_pending || read_pending || frame_pending;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK(gclk),
@@ -123,12 +127,10 @@ module kiln_switched (
             read_pending  <= 1'b0;
             frame_pending <= 1'b0;
             accepting     <= 1'b0;
-            win_sync      <= 2'b00;
         end else begin
             cal_sync   <= cal;
             read_sync  <= read;
             frame_sync <= frame;
-            win_sync   <= {win_sync[0], win};
             accepting  <= !waking && (accepting || !(cal_sync || read_sync || frame_sync));
             if (cal_sync && accepting)
                 cal_pending <= 1'b1;
@@ -151,7 +153,7 @@ module kiln_switched (
     assign start_frame  = idle && !start_search && frame_pending && !frame_sync;
     assign start_read   = idle && !start_search && !start_frame && read_pending && !read_sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             job <= WAKE;
         end else begin
@@ -186,7 +188,7 @@ module kiln_switched (
         if (!rst_n) begin
             timer <= 6'd0;
             trial <= 6'd0;
-        end else if (wake_done || frame_done || read_done) begin
+        end else if (wake_done || frame_done || read_done || idle) begin
             timer <= 6'd0;
         end else if (searching) begin
             if (trial == 6'd0) begin
@@ -208,13 +210,16 @@ module kiln_switched (
         end
     end
 
+    // win is only looked at in a frame or a read, two clocks after the gate opens
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             request  <= 1'b0;
             ack_sync <= 2'b00;
+            win_sync <= 2'b00;
             dout     <= 1'b0;
         end else begin
             ack_sync <= {ack_sync[0], ack};
+            win_sync <= {win_sync[0], win};
             if (settling && timer == SETTLE_LAST)
                 request <= ~ack_sync[1];
             if (selecting)

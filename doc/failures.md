@@ -115,3 +115,15 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Cathode swing pumped the stored hit.** On the extracted strip the retention bench (ff_hot) read a stored hit that had risen 0.59 V in 10 us, leaving 29 mV of bitline margin. The floating node between the two memory-side devices (stk) ran 0.4 fF from the quench resistor's cathode contact, and every arming edge pumped charge through it into mem. The resistor's contacts now sit at the far end of its row, and the hit rises 76 mV (357 mV of margin).
 
 **Bitline capacitance.** With the bitline on Metal4 between two other column lines it carried 39 fF of wiring in the strip. It now runs alone at the tile's edge, 0.2 um wide, 2 um from any riser: about 21 fF, most of it to the substrate along 177 um. Note that the drawn pixel is 36.6 um tall, so the wire estimates for pixels 4 to 7 in the column netlist, made for 20 um a pixel, are low.
+
+## Power domains
+
+**Isolation conducted while vdd_sw sank.** After an entry from operation the pd_current bench (ff_hot, schematic, 2026-12-21) measured 2.11 uA, against 1.37 uA after power-up straight into power-down, and the always-on part drew 1.70 uA instead of 0.96 uA. Synthesis had mapped rst_b, pre_b and busy, which rest high, to nand2b cells, whose inverted input is an inverter driven straight from vdd_sw, and it had inverted the code's top bit from vdd_sw ahead of its mux. With vdd_sw still near 1.1 V against 1.32 V those four inverters conducted. The switched part now sends the three lines active high, so each is isolated by a NAND whose other input is awake, and the inverter of the top bit sits after the mux, placed by hand. The same bench then measured 1.25 uA, of which 0.84 uA is the always-on part.
+
+**Timestep too small while vdd_sw ramps.** The power switch bench at ss_cold (schematic) stopped with 'timestep too small' 24 ns after the header closed, while it charged vdd_sw from 0 V. It stopped the same way with an ideal capacitor in place of the MIM decoupling, and ran through with reltol=1e-4, which the power switch and power-down benches now set. A deck with the switched part behind the header and vdd_sw charged from the start stopped the same way at tt.
+
+**Transient run twice.** A deck with a .control block that calls run, and a .tran line as well, runs the transient twice under ngspice -b, once for the control block and once for the batch run, and prints every measure twice. The power bench's decks end their control blocks with quit. Decks of the same shape elsewhere in the project take twice the time they need.
+
+**Logic deck over its time.** Both logic netlists together cost about 0.6 s of one core for each nanosecond at tt (about 30 time points a clock edge at reltol=1e-3, about 100 ms a time point), so 1.65 us of them took more than ten minutes, with the switched part behind its header even more. The power bench's logic deck therefore starts in the state the wake-up leaves, set by .ic on the named flops, and leaves out 600 ns of steady exposure, which it counts as six repeats of the 100 ns before it. The header is left out of that deck: its drop is under 3% and its shifter does not switch.
+
+**Wake-up state not set by name.** The first such logic deck read no dvalid pulse, because synthesis had stored the flops that reset to 1 (the wake-up job and the request gate) inverted under other names, and had recoded the job machine, so clearing every flop put the switched part back into its hold-off. Every flop of the switched part now resets to 0 (the wake-up job is 000), synthesis keeps the job encoding, and the bench fails if a flop it sets is missing from the netlist.
