@@ -183,45 +183,54 @@ module kiln_switched (
         end
     end
 
-    // timer and search registers on the gated clock
+    // timer on the gated clock
     always_ff @(posedge gclk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             timer <= 6'd0;
-            trial <= 6'd0;
-        end else if (wake_done || frame_done || read_done || idle) begin
+        else if (wake_done || frame_done || read_done || idle)
             timer <= 6'd0;
-        end else if (searching) begin
-            if (trial == 6'd0) begin
-                trial <= 6'b100000;
-                timer <= 6'd0;
-            end else if (timed_out) begin
-                trial <= 6'd0;
-                timer <= 6'd0;
-            end else if (decided) begin
-                trial <= last_trial ? 6'd0 : (trial_kept | (trial_bit >> 1));
-                timer <= 6'd0;
-            end else begin
-                timer <= timer + 6'd1;
-            end
-        end else if ((framing || reading) && timer == 6'd2 && !win_low) begin
+        else if (searching && (trial == 6'd0 || timed_out || decided))
+            timer <= 6'd0;
+        else if ((framing || reading) && timer == 6'd2 && !win_low)
             timer <= timer;
-        end else begin
+        else
             timer <= timer + 6'd1;
+    end
+
+    // search registers on a clock gated once more, so that reads and frames leave them unclocked
+    logic sclk;
+
+    sg13g2_lgcp_1 search_gate (
+        .GCLK(sclk),
+        .GATE(searching),
+        .CLK (gclk)
+    );
+
+    always_ff @(posedge sclk or negedge rst_n) begin
+        if (!rst_n) begin
+            trial    <= 6'd0;
+            request  <= 1'b0;
+            ack_sync <= 2'b00;
+        end else begin
+            ack_sync <= {ack_sync[0], ack};
+            if (trial == 6'd0)
+                trial <= 6'b100000;
+            else if (timed_out)
+                trial <= 6'd0;
+            else if (decided)
+                trial <= last_trial ? 6'd0 : (trial_kept | (trial_bit >> 1));
+            if (settling && timer == SETTLE_LAST)
+                request <= ~ack_sync[1];
         end
     end
 
     // win is only looked at in a frame or a read, two clocks after the gate opens
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
-            request  <= 1'b0;
-            ack_sync <= 2'b00;
             win_sync <= 2'b00;
             dout     <= 1'b0;
         end else begin
-            ack_sync <= {ack_sync[0], ack};
             win_sync <= {win_sync[0], win};
-            if (settling && timer == SETTLE_LAST)
-                request <= ~ack_sync[1];
             if (selecting)
                 dout <= hit;
         end
