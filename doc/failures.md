@@ -104,6 +104,8 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Window latch set at the operating point.** With rst_n high from time zero, the gate_gen bench found the window latch set at ss and 105 C, so the line ran from t = 0 and code 32 armed 2.7 ns after trig. The bench now holds reset through the operating point and releases it before the first trigger.
 
+**Timestep too small a few ns after a trigger.** With a 2 ns largest step, trim runs stopped with "timestep too small" at sf_cold (1.30 us), ff_hot (1.50 us, node vref) and ss at 105 C (1.55 us, node xiref.bias), each 2 to 3 ns after a trigger edge, and a rerun of the same deck stopped at the same time. Without xtrtol=7 the sf_cold and ff_hot decks got further but still stopped (2.05 us and 3.01 us), at about twice the CPU time. With the largest step at 0.5 ns both ran through in about 210 s, and so did every corner, sample and phase of the trim bench. The cause is not proven; the stops come where a long step has to be cut back onto a source corner or an event of the co-simulated logic. The trim and wake decks now step at most 0.5 ns. This also settles the earlier notes on the stopping mismatch samples, the slow fs_hot run and the wake run at sf_cold.
+
 ## Strip layout
 
 **Extracted pixel never set its latch.** In the first drawn strip the dead_time bench (tt, extracted) pulled sn only to 0.21 V and det never rose, so the pixel re-armed only in the next window (48.9 ns). Every inner net of the pixel carried 15 to 20 fF of wiring, against a few fF of gates, because each net had a track of its own in every channel and a test 0.05 um too strict threw away every riser place between the column lines, so all risers went to the right half of the tile. The risers now go to the free place nearest the middle of their terminals, nets of one channel share a track where their spans leave room, and the pixel shrank from 57 to 37 um.
@@ -127,3 +129,5 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Logic deck over its time.** Both logic netlists together cost about 0.6 s of one core for each nanosecond at tt (about 30 time points a clock edge at reltol=1e-3, about 100 ms a time point), so 1.65 us of them took more than ten minutes, with the switched part behind its header even more. The power bench's logic deck therefore starts in the state the wake-up leaves, set by .ic on the named flops, and leaves out 600 ns of steady exposure, which it counts as six repeats of the 100 ns before it. The header is left out of that deck: its drop is under 3% and its shifter does not switch.
 
 **Wake-up state not set by name.** The first such logic deck read no dvalid pulse, because synthesis had stored the flops that reset to 1 (the wake-up job and the request gate) inverted under other names, and had recoded the job machine, so clearing every flop put the switched part back into its hold-off. Every flop of the switched part now resets to 0 (the wake-up job is 000), synthesis keeps the job encoding, and the bench fails if a flop it sets is missing from the netlist.
+
+**Logic's share of active power over its budget.** The first run of the power bench (tt, schematic, 2026-12-21) measured 209.0 uW against 200 uW: 163.1 uW for the column and 45.9 uW for the logic, where the budget gave the logic 20 uW. Every flop on the free-running clock costs about 1 uW at 100 MHz, and a read or a frame clocked the search registers for nothing. The job machine and the win synchroniser now run on the gated clock (a waiting request opens the gate), and the search registers on a clock gated once more that runs only in a search. The same bench then measured 35.6 uW for the logic, 4.8 uW of it the always-on part's three clock gates, and 198.7 uW in all. That leaves 1.3 uW of margin (open). The seven request flags on the free-running clock draw about 16 uW through steady exposure and are the next place to look.
