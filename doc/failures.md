@@ -130,4 +130,4 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Wake-up state not set by name.** The first such logic deck read no dvalid pulse, because synthesis had stored the flops that reset to 1 (the wake-up job and the request gate) inverted under other names, and had recoded the job machine, so clearing every flop put the switched part back into its hold-off. Every flop of the switched part now resets to 0 (the wake-up job is 000), synthesis keeps the job encoding, and the bench fails if a flop it sets is missing from the netlist.
 
-**Logic's share of active power over its budget.** The first run of the power bench (tt, schematic, 2026-12-21) measured 209.0 uW against 200 uW: 163.1 uW for the column and 45.9 uW for the logic, where the budget gave the logic 20 uW. Every flop on the free-running clock costs about 1 uW at 100 MHz, and a read or a frame clocked the search registers for nothing. The job machine and the win synchroniser now run on the gated clock (a waiting request opens the gate), and the search registers on a clock gated once more that runs only in a search. The same bench then measured 35.6 uW for the logic, 4.8 uW of it the always-on part's three clock gates, and 198.7 uW in all. That leaves 1.3 uW of margin (open). The seven request flags on the free-running clock draw about 16 uW through steady exposure and are the next place to look.
+**Logic's share of active power over its budget.** The first run of the power bench (tt, schematic, 2026-12-21) measured 209.0 uW against 200 uW: 163.1 uW for the column and 45.9 uW for the logic, where the budget gave the logic 20 uW. Every flop on the free-running clock costs about 1 uW at 100 MHz, and a read or a frame clocked the search registers for nothing. The job machine and the win synchroniser now run on the gated clock (a waiting request opens the gate), and the search registers on a clock gated once more that runs only in a search. The same bench then measured 35.6 uW for the logic, 4.8 uW of it the always-on part's three clock gates, and 198.7 uW in all. That leaves 1.3 uW of margin (open). Through steady exposure the switched part still draws about 16 uW, mostly in the seven request flags and the clock gate on the free-running clock, which are the next place to look.
