@@ -10,7 +10,7 @@ xinn sleep_b sleep vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 
 * level shifter to vddh
 * The pull-downs see only vdd on their gates, 1.08 V at ss_cold against an hv threshold near
-* 0.9 V, so they are ten times wider than the cross-coupled loads are strong.
+* 0.9 V, so they are made far stronger than the 0.3u/1u cross-coupled loads.
 xsn1 out_b sleep vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xsn2 out sleep_b vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xsp1 out_b out vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
