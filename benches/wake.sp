@@ -60,11 +60,12 @@ xspad5 cath5 anode 0 spad
 xspad6 cath6 anode 0 spad
 xspad7 cath7 anode 0 spad
 
-* started from the control block alone, so that batch mode runs it once, with the trim bench's
-* largest step of 0.5 ns
+* Started from the control block alone, so that batch mode runs it once. The largest step is
+* 0.25 ns: with the trim bench's 0.5 ns, ss_cold still stopped with 'timestep too small' a few ns
+* after a trigger edge (4.10 us, node xiref.bias).
 .control
 save trig pd cath7 xcol.gate frame busy
-tran 2n 4250n 0 0.5n
+tran 2n 4250n 0 0.25n
 let gate = v(xcol.gate)
 set wr_singlescale
 set wr_vecnames

@@ -64,19 +64,19 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **End-of-window order (open).** gate falls, then off_h rises 0.7 to 1.1 ns later and vq 0.3 ns after that, because both hv edges come from the same tap as gate and pass through the shifters and drivers. The order holds at every corner, but the gap is not the 0.5 ns of the timing table.
 
-**Search stalled in its last trial.** With cal moved to 550 ns, the first-cut sampler held the last trial at fs_hot (code 31) from 1.83 us to the end of the trim run, and at tt the run stopped with "timestep too small" in the last trial (trim bench, schematic). The search converges onto the point where the replica edge meets ref, so its last trials hand the sampler an edge within a few ps of its clock. The replica's 0.3u inverter took about 300 ps to swing the 27 fF return wire, and while d fell and its local complement rose, both input devices of the StrongARM were nearly off. The side whose input turned off lost its path to the tail, and both outputs hovered near mid-rail. The sampler bench measured 867 ps from the clock edge to a settled q with the edge 1 ps from balance (tt), with a regeneration time constant of about 170 ps. The replica now drives the return wire through a two-inverter buffer, the sampler has a bridge device between the drains of its input pair (so each side keeps a path to the tail) and a clock buffer that matches the replica's buffer. Every trial now takes 570 to 630 time points at tt, sf_cold and fs_hot, and the fs_hot run takes under 3 minutes.
+**Search stalled in its last trial.** With cal moved to 550 ns, the first-cut sampler held the last trial at fs_hot (code 31) from 1.83 us to the end of the trim run, and at tt the run stopped with "timestep too small" in the last trial (trim bench, schematic). The search converges onto the point where the replica edge meets ref, so its last trials hand the sampler an edge within a few ps of its clock. The replica's 0.3u inverter took about 300 ps to swing the 27 fF return wire, and while d fell and its local complement rose, both input devices of the StrongARM were nearly off. The side whose input turned off lost its path to the tail, and both outputs hovered near mid-rail. The sampler bench measured 867 ps from the clock edge to a settled q with the edge 1 ps from balance (tt), with a regeneration time constant of about 170 ps. The replica now drives the return wire through a two-inverter buffer, the sampler has a bridge device between the drains of its input pair (so each side keeps a path to the tail) and a clock buffer that matches the replica's buffer. Every trial now takes 870 to 1030 time points at every corner, sample and phase (with the 0.5 ns largest step), and the fs_hot run takes about 200 s of CPU.
 
-**Sampler still slow near balance at ss_cold.** The resolution time with the edge 1 ps from balance is 474 ps at tt, 323 ps at ff_hot and 1031 ps at ss_cold (sampler bench, schematic). At 1.08 V and -40 C the latch's metastable point sits at about 0.55 V, where both devices are in weak inversion, and the time constant stays near 140 ps whatever the sizes (tail, input pair and latch were each scaled by up to three). An edge would have to land within about 3e-5 ps of balance for the decision to take 2.5 ns.
+**Sampler still slow near balance at ss_cold.** The resolution time with the edge 1 ps from balance is 536 ps at tt, 352 ps at ff_hot and 1202 ps at ss_cold, counted from ref at the sampler's pin (sampler bench, schematic). At 1.08 V and -40 C the latch's metastable point sits at about 0.55 V, where both devices are in weak inversion, and the time constant stays near 140 ps whatever the sizes (tail, input pair and latch were each scaled by up to three). An edge would have to land within about 1e-4 ps of balance for the decision to take 2.5 ns.
 
-**Sampler decision offset.** Taken at the replica's sense output (the buffer's input), the decision now lands 1.6 ps after ref at tt, 15.6 ps at ss_cold, -0.9 ps at ff_hot, 20.3 ps at sf_cold and -9.2 ps at fs_hot (sampler bench, schematic). The clock buffer and the replica's buffer are the same two inverters, so their delays cancel at every corner.
+**Sampler decision offset.** Taken at the replica's sense output (the buffer's input), the decision now lands 1.7 ps after ref at tt, 31.5 ps at ss_cold, -8.6 ps at ff_hot, 22.8 ps at sf_cold and -13.8 ps at fs_hot (sampler bench, 51 fF return wire, schematic). The clock buffer and the replica's buffer are the same two inverters, so most of their delays cancel at every corner.
 
 **vcas sagged in operation.** In the trim bench at sf_cold, vcas sat at 1.63 V during the windows against 1.94 V at the operating point, and the replica's output fell 330 ps after its cathode instead of the 150 ps that the gate_gen bench measured. Every window kicks vcas down through the eight cascode gates, and the 0.2 uA mirror needed about 150 ns to pull it back, while the diode clamps any kick upward at once. The generator now runs on 2 uA with a diode four times wider.
 
-**Arming pulse lost at ss and 105 C.** At the slow corner with 1.08 V and 3.0 V but 105 C, sarm was about 0.4 ns wide (0.84 ns at ss_cold), armo_b fell only to about 1.3 V and arm_hb dipped by 50 mV, so the cathodes armed through Rq alone, the search ended at code 63 with pixel 7 armed 8.5 ns after trig, and one early photon was lost. The timed pulse end gets shorter hot while the shifter gets slower. The pulse now ends only after the arm driver has been seen on (armm high, sensed through an hv NMOS into a latched lv node), and at the timed end, whichever comes later. arm_hb now stays low for 1.13 to 1.15 ns at tt and 1.53 ns at ss and 105 C, and reaches -13 mV there (gate_gen bench, codes 0 to 63, schematic).
+**Arming pulse lost at ss and 105 C.** At the slow corner with 1.08 V and 3.0 V but 105 C, sarm was about 0.4 ns wide (0.84 ns at ss_cold), armo_b fell only to about 1.3 V and arm_hb dipped by 50 mV, so the cathodes armed through Rq alone, the search ended at code 63 with pixel 7 armed 8.5 ns after trig, and one early photon was lost. The timed pulse end gets shorter hot while the shifter gets slower. The pulse now ends only after the arm driver has been seen on (armm high, sensed through an hv NMOS into a latched lv node), and at the timed end, whichever comes later. arm_hb now stays low for 1.13 to 1.15 ns at tt and 1.63 ns at ss and 105 C, and reaches -13 mV there (gate_gen bench, codes 0 to 63, schematic).
 
 **Early photons lost behind a long arm pulse.** With the longer pulse, all three early photons were lost at tt and at ss and 105 C (trim bench). A photon during the pulse collapses its cathode to about 0.3 V against the arming device, but once arm_hb rises the arming device recharges the cathode within a few hundred ps, and the gate tap rose after that, so det never saw gate and the low cathode together. gate now opens when the pulse end is sent (sarm falls after the driver has been seen on) and vq is up, and closes at the end tap. The gate tap's stage remains as the first stage of the window end.
 
-**Trim range short at ss and 105 C.** With the robust pulse, code 63 armed pixel 7 at 5.12 ns at ss and 105 C (gate_gen bench, schematic), because the part of the arming delay that does not scale with the current runs from about 1.8 ns at ff_hot to 3.0 ns there. The DAC's fixed part went from 70 units to 45, the arming and clamp-release MIMs were scaled to 0.75 of their area and the window end's MIM with them, and the unstarved stages got 15 units in place of 12. A first try that raised the unit current instead (a 23-unit reference diode) broke the DAC at ss_cold (a 47 to 48 step of 3.2 LSB, dac bench), because vbn rose and the DAC sources ran out of headroom; the starving diode now has 12 units and the stage devices were scaled with it.
+**Trim range short at ss and 105 C.** With the robust pulse, code 63 armed pixel 7 at 5.12 ns at ss and 105 C (gate_gen bench, schematic), because the part of the arming delay that does not scale with the current runs from about 1.8 ns at ff_hot to 3.0 ns there. The DAC's fixed part went from 70 units to 45, the arming and clamp-release MIMs were scaled to 0.75 of their area and the window end's MIM with them, and the two starved stages without a MIM got 15 units in place of 12. A first try that raised the unit current instead (a 23-unit reference diode) broke the DAC at ss_cold (a 47 to 48 step of 3.2 LSB, dac bench), because vbn rose and the DAC sources ran out of headroom; the starving diode now has 12 units and the stage devices were scaled with it. Pixel 7 now arms at 5.39 ns (ff_hot) to 6.99 ns (ss at 105 C) at code 0 and at 3.34 ns (ff_hot) to 4.81 ns (ss at 105 C) at code 63 (gate_gen bench, schematic), and the searches land on codes 6 (ff_hot) to 54 (ss at 105 C).
 
 ## Column and benches
 
@@ -104,7 +104,7 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Window latch set at the operating point.** With rst_n high from time zero, the gate_gen bench found the window latch set at ss and 105 C, so the line ran from t = 0 and code 32 armed 2.7 ns after trig. The bench now holds reset through the operating point and releases it before the first trigger.
 
-**Timestep too small a few ns after a trigger.** With a 2 ns largest step, trim runs stopped with "timestep too small" at sf_cold (1.30 us), ff_hot (1.50 us, node vref) and ss at 105 C (1.55 us, node xiref.bias), each 2 to 3 ns after a trigger edge, and a rerun of the same deck stopped at the same time. Without xtrtol=7 the sf_cold and ff_hot decks got further but still stopped (2.05 us and 3.01 us), at about twice the CPU time. With the largest step at 0.5 ns both ran through in about 210 s, and so did every corner, sample and phase of the trim bench. The cause is not proven; the stops come where a long step has to be cut back onto a source corner or an event of the co-simulated logic. The trim and wake decks now step at most 0.5 ns. This also settles the earlier notes on the stopping mismatch samples, the slow fs_hot run and the wake run at sf_cold.
+**Timestep too small a few ns after a trigger.** With a 2 ns largest step, trim runs stopped with "timestep too small" at sf_cold (1.30 us), ff_hot (1.50 us, node vref) and ss at 105 C (1.55 us, node xiref.bias), each 2 to 3 ns after a trigger edge, and a rerun of the same deck stopped at the same time. Without xtrtol=7 the sf_cold and ff_hot decks got further but still stopped (2.05 us and 3.01 us), at about twice the CPU time. With the largest step at 0.5 ns both ran through in about 210 s, and so did every corner, sample and phase of the trim bench. The cause is not proven; the stops come where a long step has to be cut back onto a source corner or an event of the co-simulated logic. The trim deck now steps at most 0.5 ns. The wake deck at ss_cold still stopped at 0.5 ns (4.10 us, node xiref.bias) and ran through at 0.25 ns, which it now uses. This also settles the earlier notes on the stopping mismatch samples, the slow fs_hot run and the wake run at sf_cold.
 
 ## Strip layout
 
