@@ -68,12 +68,12 @@ xspad5 cath5 anode 0 spad
 xspad6 cath6 anode 0 spad
 xspad7 cath7 anode 0 spad
 
-* as in the power switch bench, vdd_sw's ramp needs the tighter tolerance
-.option reltol=1e-4
+* As in the power switch bench, the run stops with 'timestep too small' while vdd_sw ramps through
+* the switched part's thresholds unless the step is held short, here at 0.5 ns.
 
 .save i(vdd) i(vddh) i(vddl) v(xcol.vq) v(xcol.off_h) v(xcol.arm_hb) v(xcol.vcas) v(iref)
 + v(vdd_sw) v(sleep) v(sw_rst_n) v(xhs.gate)
-.tran 2n {t_end}
+.tran 2n {t_end} 0 0.5n
 
 * case 1: settled power-down after power-up
 .meas tran i1_vdd avg i(vdd) from=300n to=500n

@@ -47,14 +47,14 @@ xl_sae sae 0 cparasitic c=10f
 xl_busy busy 0 cparasitic c=10f
 xl_err cal_err 0 cparasitic c=10f
 
-* With reltol=1e-3 the run stops with 'timestep too small' while vdd_sw ramps through the
+* With steps of up to 1 ns the run stops with 'timestep too small' while vdd_sw ramps through the
 * switched part's thresholds, at ss_cold and with an ideal capacitor in place of the MIM as well.
-.option reltol=1e-4
+* A largest step of 0.2 ns carries it through in half the time that a tighter reltol took.
 
 .ic v(vdd_sw)=0
 .save v(vdd_sw) v(sleep) v(sw_rst_n) v(xhs.gate) v(busy) v(en) v(clk) v(pd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(cal_err)
-.tran 1n {t_end}
+.tran 1n {t_end} 0 0.2n
 
 * exit: the header closes on the first clock, the switched part leaves reset six clocks later
 .meas tran t_header when v(sleep)={vdd/2} fall=1

@@ -122,7 +122,7 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Isolation conducted while vdd_sw sank.** After an entry from operation the pd_current bench (ff_hot, schematic, 2026-12-21) measured 2.11 uA, against 1.37 uA after power-up straight into power-down, and the always-on part drew 1.70 uA instead of 0.96 uA. Synthesis had mapped rst_b, pre_b and busy, which rest high, to nand2b cells, whose inverted input is an inverter driven straight from vdd_sw, and it had inverted the code's top bit from vdd_sw ahead of its mux. With vdd_sw still near 1.1 V against 1.32 V those four inverters conducted. The switched part now sends the three lines active high, so each is isolated by a NAND whose other input is awake, and the inverter of the top bit sits after the mux, placed by hand. The same bench then measured 1.25 uA, of which 0.84 uA is the always-on part.
 
-**Timestep too small while vdd_sw ramps.** The power switch bench at ss_cold (schematic) stopped with 'timestep too small' 24 ns after the header closed, while it charged vdd_sw from 0 V. It stopped the same way with an ideal capacitor in place of the MIM decoupling, and ran through with reltol=1e-4, which the power switch and power-down benches now set. A deck with the switched part behind the header and vdd_sw charged from the start stopped the same way at tt.
+**Timestep too small while vdd_sw ramps.** The power switch bench at ss_cold (schematic) stopped with 'timestep too small' 24 ns after the header closed, while it charged vdd_sw from 0 V. It stopped the same way with an ideal capacitor in place of the MIM decoupling, and ran through with reltol=1e-4. That broke the single option set of the configuration, so both decks now hold the largest step instead (0.2 ns in the power switch bench, 0.5 ns in the power-down bench), which carries them through with the common options in about half the time: power_down measured 1.254 uA at ff_hot either way (pd_current bench, 2026-12-21). A deck with the switched part behind the header and vdd_sw charged from the start stopped the same way at tt.
 
 **Transient run twice.** A deck with a .control block that calls run, and a .tran line as well, runs the transient twice under ngspice -b, once for the control block and once for the batch run, and prints every measure twice. The power bench's decks end their control blocks with quit. Decks of the same shape elsewhere in the project take twice the time they need.
 
