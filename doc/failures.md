@@ -80,6 +80,8 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 ## Column and benches
 
+**Column runs stopped under mismatch.** The clean-clone run of 2026-12-21 lost 4 of the 40 mismatch runs of the column bench. Two stopped with 'timestep too small' 3 ns after the measured window's trigger (tt sample 1 at node iref, ss_cold sample 3), the same stop that the trim and wake decks had shown with a 2 ns largest step. The other two (ss_cold and sf_cold, sample 7) found no operating point, since with rst_n high at time zero the column's latches are free to sit anywhere. The column deck now steps at most 0.5 ns and holds rst_n low through the operating point, then raises it at 1 ns and lowers it again at 2 ns, so the co-simulated flops on ref still see a reset edge. All 18 ss_cold and sf_cold runs, samples included, then read both patterns without error. The smaller step costs time: a column run at tt now takes about 5,300 time points, about two minutes on one core, over the 90 s budget (open).
+
 **Icarus shim reported time reversals.** With a 1 ns largest step the column bench printed "time reversal in Icarus Shim VPI" a few times a run, and every such line voids a run. ngspice can step back by up to one time point after the co-simulated logic has moved on, and the shim reports any step back longer than its tick, which was the 1 ps precision of the RTL. The co-simulation build now compiles copies of the RTL and the kit's cell models at a 1 ns precision (build/logic/cosim), so the shim's tick is 1 ns and the benign step-backs stay quiet. The RTL's own testbenches keep 1 ps.
 
 **Column run took 6 minutes at tt.** The deck stepped at most 0.1 ns, and every edge of the analog clock cost the whole column about fifteen time points, so an idle stretch of 50 ns took 650 points at about 30 ms each. The largest step is now 2 ns, KLU solves the matrix, and the co-simulated logic takes clk as a digital event stream (benches with the logic as library cells still drive clk through 200 Ohm with 100 ps edges). The column bench now takes about 2.5 minutes at tt, against the 90 s budget (open).
