@@ -2,11 +2,12 @@
 
 kiln-gate is a hard macro in IHP SG13G2: one time-gated SPAD column of eight pixels, each with a
 one-bit dynamic memory, for a gated-ranging chip that fires the column at up to 20 MHz, reads it
-once a frame and powers it down between bursts. Every pixel arms its SPAD only inside a 10 ns window
-that opens 5.0 ns after the trigger at the farthest pixel. A detection inside the window discharges
-a 50 fF MIM storage node, and a precharged bitline carries the stored bit to a latch sense amplifier.
-The window comes from a current-starved delay line whose 6-bit current trim is set by a binary search
-against a reference edge, so the window edge lands within ±150 ps of 5.0 ns at every corner.
+once a frame and powers it down between bursts. Every pixel arms its SPAD only inside a window that
+opens 5.0 ns after the trigger at the farthest pixel and stays open for 10 to 14 ns. A detection
+inside the window discharges a 50 fF MIM storage node, and a precharged bitline carries the stored
+bit to a latch sense amplifier. The window comes from a current-starved delay line whose 6-bit
+current trim is set by a binary search against a reference edge, so the window edge lands within
+±150 ps of 5.0 ns at every corner.
 
 The SPADs are not part of the macro. Benches model each as a 20 fF junction, a 12 V breakdown source
 and a 1 kOhm series resistance, fired by photon events and quenched when its current falls below
@@ -24,31 +25,47 @@ and a 1 kOhm series resistance, fired by photon events and quenched when its cur
            +-------------+                                   |
                                    [sampler] <---------------+   D = replica armed, clock = ref
                                        |
-  clk, rst_n, cal, read, frame, pd -> [kiln_control] -> code, en, pre_b, rsel[7:0], sae, rst_b
-                                       ^
-                                       +-- hit <--[sense amplifier]<-- bitline <-- pixels, vref
+  clk, rst_n, cal, read, frame, pd -> [always-on logic] -> code, isolated en, pre_b, rsel[7:0], sae, rst_b
+                                        |  sleep    ^
+                                   [header]-vdd_sw-[switched logic]
+                                                    ^
+                                                    +-- hit <--[sense amplifier]<-- bitline <-- pixels, vref
 ```
 
 | Block | File | What it holds |
 |---|---|---|
 | Pixel | cells/kiln_pixel.sp | rhigh quench resistor, hv arming, recharge and clamp devices, hv cascode on vcas, sense inverter and keeper, det latch, hold-off and recharge one-shot with an in-pixel level shifter, 50 fF cap_cmim memory, reset, gate/det stack, select |
 | Sense amplifier | cells/kiln_sense_amp.sp | bitline precharge, StrongARM latch against vref, hold latch |
-| Gate generator | cells/kiln_gate_gen.sp | iref switch and mirror, 6-bit binary-weighted DAC, 15-stage current-starved delay line, edge latches, level shifters and hv drivers for arm_hb, off_h and vq, gate driver, vcas replica, forcing of the closed state by pd and rst_n |
-| Replica | cells/kiln_replica.sp | one more pixel front end beyond pixel 7, never fired; its inverter tells the sampler when the far end is armed |
-| Sampler | cells/kiln_sampler.sp | balanced sampling latch clocked by ref |
-| Strip | cells/kiln_strip.sp | pixels 0 to 3 and the sense amplifier with estimated wire loads (the part that will be drawn) |
+| Gate generator | cells/kiln_gate_gen.sp | iref switch and mirror, 6-bit binary-weighted DAC, a delay line of current-starved ramp stages (clamp release, arming, a two-stage window end and the latch clear, each a starved current discharging a MIM ramp into an inverter), an arming-pulse stage starved from the iref pin, the window latch and a latch that records when the arm driver has turned on, level shifters and hv drivers for arm_hb, off_h and vq, gate driver, vcas replica, forcing of the closed state by pd and rst_n |
+| Replica | cells/kiln_replica.sp | one more pixel front end beyond pixel 7, never fired; its sense inverter, buffered by two inverters onto the return wire, tells the sampler when the far end is armed |
+| Sampler | cells/kiln_sampler.sp | StrongARM latch with a bridged input pair and an SR output latch, clocked by ref through two inverters that match the replica's buffer |
+| Strip | cells/kiln_strip.sp, tools/draw_strip.py | pixels 0 to 3 and the sense amplifier, drawn by a gdstk script (20 x 176.9 um) and simulated as extracted |
 | Column | cells/kiln_column.sp | the top level: strip, pixels 4 to 7, gate generator, replica, sampler and the wire loads of the upper column |
-| Control logic | rtl/kiln_control.sv | exposure and frame sequencing, read sequencer, trim search with a toggle handshake and time-out, wake-up hold-off, kit clock gate |
+| Power switch | cells/kiln_power_switch.sp | hv PMOS header from vdd to vdd_sw, its level shifter to vddh and gate driver, 5.4 pF cap_cmim decoupling |
+| Control logic | rtl/kiln_control.sv, rtl/kiln_always_on.sv, rtl/kiln_switched.sv | always-on part on vdd (code and cal_err, pd and reset synchroniser, header control, isolation of every switched output) and switched part on vdd_sw (exposure and frame sequencing, read sequencer, trim search with a toggle handshake and time-out, wake-up hold-off, kit clock gate) |
 
-One gate cycle, as seen at the farthest pixel: off_h lets the clamp go at 4.5 ns, arm_hb pulses low
-and vq rises at 5.0 ns (the window's start), gate rises at 5.6 ns, gate falls at 15.0 ns, and off_h and
-vq return at 15.5 ns. gate is launched from the level-shifted arm line, so it always follows arming.
-No photon outside the window can be stored, because the SPAD has no excess bias until it is armed.
+One gate cycle at the farthest pixel (tt): off_h lets the clamp go about 0.6 ns before arming, arm_hb
+pulses low for about 1.1 ns and vq rises, and pixel 7's cathode crosses half of vddh 5.05 ns after the
+trigger. gate rises about 0.2 ns later and stays open 12.5 ns. off_h returns about 0.8 ns after gate
+falls and vq 0.3 ns after that. gate opens only once the end of the arming pulse has been sent, after
+the arm driver was seen to turn on, and with vq up, so it always follows arming. No photon outside
+the window can be stored, because the SPAD has no excess bias until it is armed. The sub-ns intervals
+are from the gate_gen bench at code 32, the 5.05 ns and 12.5 ns from the trim bench, both at tt on the
+schematic.
 
 The trim loop is closed through a replica front end at the far end of the column. The sampler's data
-input is the replica's inverter and its clock is ref, a reference edge 5.0 ns after trig, so the level
-shifters, drivers, wires and the arming device are all inside the loop. The search runs six trials from
-the top bit, each taking the sampler's decision only after a toggle handshake from the ref domain.
+input is the replica's buffered inverter and its clock is ref through a matching buffer, a reference
+edge 5.0 ns after trig, so the level shifters, drivers, wires and the arming device are all inside the
+loop. The search runs six trials from the top bit, each taking the sampler's decision only after a
+toggle handshake from the ref domain.
+
+The control logic sits on two rails. The always-on part keeps the code and cal_err on vdd. The rest
+runs on vdd_sw behind the header. pd high or rst_n low isolates the switched outputs and opens the
+header at once, with no clock, so a host may stop clk in the same cycle. After the release the header
+closes on the first clock, the switched part stays in reset for six more clocks while vdd_sw settles,
+and the wake-up hold-off follows. busy reads high from pd or reset until the hold-off ends, at most
+480 ns after the release. Power-down ends the running job and drops any request, so after wake the
+host starts exposure again with frame.
 
 ## Ports
 
@@ -63,61 +80,80 @@ the top bit, each taking the sampler's decision only after a toggle handshake fr
 | ref | in | vdd | trim reference edge, 5.0 ns after trig |
 | clk, rst_n | in | vdd | 100 MHz logic clock, asynchronous reset |
 | cal, read, frame, pd | in | vdd | start a search, start a read, reset the memories and start an exposure, power down |
-| dout, dvalid, busy, cal_err | out | vdd | read data and strobe, logic busy, search saw no ref |
+| dout, dvalid, busy, cal_err | out | vdd | read data and strobe, logic busy (also from pd or reset until the wake-up hold-off ends, at most 480 ns after the release; a request raised then is dropped), search saw no ref |
 | code[5:0] | out | vdd | trim code, for test |
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists with junction areas and
-estimated wire loads, no layout yet), measured by the project's benches through `signoff sim` on
-2026-12-20 with the circuits of this commit. The worst value over the corners (and samples) a row
-names is given, with where it occurred. The strip is not drawn yet, so the rows that the
-specification asks of the extracted strip (dead time, retention) are met on the schematic only.
+Every figure below comes from one clean-clone run of `make test` (the test command of CI) on
+2026-12-21, measured by the project's benches through `signoff run` with the circuits of this commit.
+Pixels 0 to 3 and the sense amplifier are the extracted strip (Magic, capacitance only) wherever a
+bench holds the column or the strip, and every other block is its schematic with junction areas and
+estimated wire loads, so "schematic" below means the schematic with the extracted strip. The worst
+value over the corners and samples a row names is given, with where it occurred.
 
-| Row | Limit | Figure | Where | Bench |
-|---|---|---|---|---|
-| function_tt: two eight-row patterns captured and read, typical | 0 bits | 0 bits | tt | column |
-| function: the same at every corner | 0 bits | 0 bits | all five corners | column |
-| patterns: every corner under mismatch | 0 bits | 0 bits | 40 runs, 8 samples at each corner | column |
-| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.989 to 5.006 ns; the fs_hot run passes its 45-minute limit (not measured) | tt, ss_cold, ff_hot, sf_cold | trim |
-| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 4.971 to 4.994 ns in five samples; sample 7 stops with 'timestep too small' and samples 5 and 6 pass the time limit (not measured) | tt, 8 samples | trim |
-| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 497 ns; the sf_cold run stops with 'timestep too small' (not measured) | tt, ss_cold, ff_hot, fs_hot | wake |
-| gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 1.6 ps | tt, 8 samples | gate_line |
-| dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 6.01 ns | ss_cold | dead_time |
-| dead_time_stretch | at most 10 ns | 6.01 ns | ss_cold | dead_time |
-| retention: hit and empty read right after 10 us of gating | 0 bits | 0 bits | ff_hot | retention |
-| power_down: vdd and vddh in power-down | at most 2 uA | 3.50 uA (not met) | ff_hot | pd_current |
-| active_power: 20 MHz gates, 1 Mcps a pixel, a read a microsecond | at most 200 uW | 171 uW | tt | power |
-| rate_recovery, model_agreement | 3% | not built (model) | | |
-| logic_bench: self-checking RTL bench | 0 failures | 0 | RTL | logic_bench |
-| logic_reset: no unknown output after reset | 0 outputs | 0 | RTL | logic_reset |
-| logic_routed and slack at slow and fast corners | 0 and 0 ns | not built (flow) | | |
+| Row | Limit | Figure | Where | Source | Bench |
+|---|---|---|---|---|---|
+| function_tt: two eight-row patterns captured and read, typical | 0 bits | 0 bits | tt | schematic | column |
+| function: the same at every corner | 0 bits | 0 bits | all five corners | schematic | column |
+| patterns: every corner under mismatch | 0 bits | 0 bits in 39 runs; ff_hot sample 6 stops with 'timestep too small' (not measured, open) | 8 samples at each corner | schematic | column |
+| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.922 to 5.079 ns | sf_cold, ff_hot | schematic | trim |
+| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 5.032 to 5.067 ns | tt, 8 samples | schematic | trim |
+| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 647.2 ns | ff_hot | schematic | wake |
+| gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 17.5 ps | tt sample 1 | schematic | gate_line |
+| dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 5.51 ns | ss_cold | extracted strip | dead_time |
+| dead_time_stretch | at most 10 ns | 5.51 ns | ss_cold | extracted strip | dead_time |
+| retention: hit and empty read right after 10 us of gating | 0 bits | 0 bits | ff_hot | extracted strip | retention |
+| power_down: vdd and vddh in power-down | at most 2 uA | 1.254 uA | ff_hot | schematic | pd_current |
+| active_power: 20 MHz gates, 1 Mcps a pixel, a read a microsecond | at most 200 uW | 198.7 uW | tt | schematic | power |
+| logic_bench: self-checking RTL bench | 0 failures | 0 | RTL | RTL | logic_bench |
+| logic_reset: no unknown output after reset | 0 outputs | 0 | RTL | RTL | logic_reset |
+| rate_recovery, model_agreement | 3% | not built (model) | | | |
+| logic_routed and slack at slow and fast corners | 0 and 0 ns | not built (flow) | | | |
 
-The project adds rows of its own for cases from the design review: gate_delay_phases (the search
-at trig-to-clk phases of 2.5, 5.0 and 7.5 ns lands at 4.993 ns at tt, the same code as at phase 0)
-and early_photons (photons 5.2, 5.45 and 5.6 ns after trig, between arming and gate rising, are all
-stored at tt, ss_cold, ff_hot and sf_cold). Other printed figures from the same runs:
+The project adds rows of its own, from the design review and from the crossings of the ranges:
+
+| Row | Limit | Figure | Where | Source | Bench |
+|---|---|---|---|---|---|
+| gate_delay_phases: the search with trig 2.5, 5.0 and 7.5 ns off the clock | 4.85 to 5.15 ns | 5.051 ns, code 14 as at phase 0 | tt | schematic | trim |
+| gate_delay_ss_hot: ss, 1.08 V, 3.0 V, 105 C | 4.85 to 5.15 ns | 4.976 ns, code 54 | ss_cold at 105 C | schematic | trim |
+| early_photons: photons 5.2, 5.45 and 5.6 ns after trig | 0 lost | 0 | every corner and ss at 105 C | schematic | trim |
+| retention_margin: bitline against vref after 10 us of gating | at least 200 mV | 341 mV | ss_cold | extracted strip | retention |
+| dead_time_ss_hot: ss, 1.08 V, 3.0 V, 105 C | at most 15 ns | 7.17 ns | ss_cold at 105 C | extracted strip | dead_time |
+| power_switch_settling: reset count less vdd_sw's settling | at least 0 ns | 24.4 ns | ss_cold | schematic | power_switch |
+| power_switch_state: code and cal_err bits changed by exit and entry | 0 bits | 0 | ss_cold, ff_hot | schematic | power_switch |
+
+The strip's own configuration (signoff/strip.toml) ends SIGNOFF PASS in the same run: zero DRC errors
+in the kit's deck (density and antenna rules not run), an LVS match of 162 devices and 22 ports, and
+the dead-time row met on the extracted strip alone at every corner (3.85 to 5.51 ns). Both planted
+faults of the column (long_hold_off, search_polarity) and the layout fault of the strip
+(gate_contact_spacing) are caught.
+
+Other printed figures from the same run:
 
 | Figure | Value | Where | Bench |
 |---|---|---|---|
-| Searched code | 12 (ff_hot), 18 (sf_cold), 19 (tt), 51 (ss_cold) | | trim |
-| Lead of arming over gate, worst pixel | 1.13 to 1.15 ns | tt, ff_hot, sf_cold | trim |
-| Worst bitline margin against vref | 365 mV | ss_cold | column |
-| sn's lowest level in an avalanche | 27 mV (ss_cold), 56 mV (ff_hot) | | dead_time |
-| det's width after an avalanche | 5.65 ns (ss_cold), 4.78 ns (ff_hot) | | dead_time |
-| vddh charge in the 10 ns after a window closing just after a photon | 10.3 fC | ff_hot | dead_time |
-| Cathode peak in the same 10 ns | 1.46 V (no re-arming) | ff_hot | dead_time |
-| Stored hit and empty node after 10 us | 0.154 V and 1.191 V | ff_hot | retention |
-| Power-down current of the control logic alone | 3.16 uA of the 3.50 uA | ff_hot | pd_current |
-| Sense amplifier offset, sigma | 7.0 mV | tt, 8 samples | sense_amp |
-| Sampler decision lag after its clock edge | 69 ps (tt), 153 ps (ss_cold) | | sampler |
+| Searched code (distance from 0 and 63) | 6 (ff_hot), 14 (tt), 16 (sf_cold), 23 (fs_hot), 38 (ss_cold), 54 (ss at 105 C), 11 to 17 (tt samples) | | trim |
+| Window width after the search | 10.6 ns (ss_cold) to 13.8 ns (ff_hot), 12.5 ns at tt | | trim |
+| Lead of arming over gate, worst pixel | 95 ps (fs_hot) to 436 ps (ss_cold) | | trim |
+| Worst bitline margin against vref in the column | 209 mV (ss_cold), 136 mV (ss_cold sample), 157 mV (sf_cold sample) | | column |
+| Stored hit's rise after 10 us | 81 mV | ff_hot | retention |
+| Always-on logic's share of power-down current | 0.84 uA | ff_hot | pd_current |
+| Logic's share of active power | 35.6 uW, of which the always-on part 4.8 uW | tt | power |
+| Sampler offset at the replica's sense output | 1.7 ps (tt), 31.5 ps (ss_cold), -8.6 ps (ff_hot) | | sampler |
+| Sampler resolution, data 1 ps from balance | 536 ps (tt), 1202 ps (ss_cold), 352 ps (ff_hot) | | sampler |
+| Time points of each search trial | 870 to 1030 | every corner | trim |
 
-The gate_delay figure includes the sampler's lag, the replica's readout delay and the return wire,
-because the trim bench measures pixel 7's own cathode. The column bench runs in about 2.5 minutes
-at tt on one thread, against a budget of 90 s, and the power bench in about 27 minutes. A whole
-`make test` on a clean clone took about 75 minutes on 8 cores (the spec check 69 minutes of it),
-against the 30 minutes that CI aims at; the trim runs that pass their 45-minute limit set that time.
+The sampler, gate_gen and sense_amp figures are from their block benches on the schematic, run by
+`signoff sim` on 2026-12-21 (they carry no row). The crossings of the specification's ranges, with
+their figures, are in doc/crossings.md.
 
+The whole `make test` from a clean clone with an empty HOME took 44 minutes on 8 cores (with
+the crossings running on the same machine; an earlier clean-clone run alone, with a 2 ns column step,
+took 30 minutes), against
+the 30 minutes that CI aims at. One column run takes about two minutes on one core at tt, against a
+budget of 90 s, and every trim and wake run finishes within 10 minutes of one core when run alone.
+The misses against budgets are listed in signoff/pending.
 
 ## Running it
 
@@ -130,9 +166,12 @@ On a fresh machine, each of these two commands does all of its own set-up:
 
 | Command | What it does |
 |---|---|
-| `make column` | builds the logic, then captures and reads two eight-row patterns with the whole column at the typical corner |
+| `make column` | builds the logic and draws the strip, then captures and reads two eight-row patterns with the whole column at the typical corner |
 | `make test` | builds everything, runs `signoff run` on every configuration in signoff/, then the Python tests, and prints signoff/pending |
 
-`.ci/run` calls `make test`. Other targets: `make logic-bench` and `make logic-reset` run the control
-logic's own testbenches in Icarus, `make stimulus` regenerates the column bench's stimulus from its
-seed, and `signoff sim signoff/kiln_gate.toml BENCH --corner tt` runs one bench while designing.
+`.ci/run` calls `make test`. Other targets: `make layout` draws the strip (build/gds/kiln_strip.gds)
+and `make strip-plot` redraws doc/strip_layout.png, `make logic-bench` and `make logic-reset` run the
+control logic's own testbenches in Icarus, `make stimulus` regenerates the column bench's stimulus
+from its seed, and `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (doc/crossings.md). `signoff sim signoff/kiln_gate.toml BENCH --corner tt`
+runs one bench while designing.
