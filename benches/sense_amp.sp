@@ -36,10 +36,9 @@ rlevel level_src level 1k
 xwn level wr mem vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xwp level wr_b mem vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pixel storage and select
-xcm mem vss cap_cmim w=5.77u l=5.77u
-* 1u/0.13u: 0.15u leaves 153 mV of hit margin at ss_cold because sharing stalls near the cutoff
-xsel mem rsel bl vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pixel storage and select, the pixel's own sizes
+xcm mem vss cap_cmim w=8u l=6u
+xsel mem rsel bl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bitline
 xcbl bl vss cparasitic c=30f

@@ -62,16 +62,22 @@ xlsp1 rch_hb rch_h vddh vddh sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.2
 xlsp2 rch_h rch_hb vddh vddh sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * memory
-* 5.8u x 5.8u: about 50 fF
-xcm mem vss cap_cmim w=5.8u l=5.8u
-* 0.15u/1u: slow but low leakage, resets in a few ns within a three-clock frame reset
-xrst mem rst_b vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 8u x 6u: about 72 fF against the column's 45 fF bitline. A hit pulls the bitline to about
+* 0.38 vdd, where the select device still has gate drive, so the share ends before sae at ss_cold.
+xcm mem vss cap_cmim w=8u l=6u
+* 0.3u/1u: resets 72 fF in about 10 ns within the three-clock frame reset, and leaks about
+* 0.2 nA into a stored hit at ff_hot
+xrst mem rst_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Gate device on the memory side. Next to vss, its channel charge kicks the floating
 * middle node below vss at every gate fall, and the det device then drains an empty mem.
-* 0.3u/0.13u each: empties 50 fF in about 1.5 ns, well inside det's 4 ns
+* 0.3u/0.13u gate device: a stored hit rises by part of its channel charge at every window,
+* so it stays small. 0.6u/0.13u det device: with it the stack empties 72 fF in about 2.2 ns
+* at ss_cold, inside det's 3.5 ns there.
 xsg mem gate stk vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsd stk det vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.15u/0.13u: minimum leakage from a precharged bitline into a stored hit
-xsel bl rsel mem vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsd stk det vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.3u/0.13u: leaks as little as a 0.15u device into a stored hit (about 0.3 nA at ff_hot),
+* because of the narrow-width threshold shift, with 0.7 of its threshold spread. Keep L at the
+* minimum, because longer lv devices leak more at ff_hot in this kit.
+xsel bl rsel mem vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends kiln_pixel

@@ -514,29 +514,30 @@ def _stack(cell, x, y):
 class Capacitor:
     """cap_cmim with its bottom plate on the vss line and its top plate brought down beside it."""
 
-    def __init__(self, top, side, x, y):
+    def __init__(self, top, width, height, x, y):
         self.top = top
-        self.side = side
+        self.width = width
+        self.height = height
         self.x = x
         self.y = y
 
     def island_x(self):
-        return snap(self.x + self.side + 1.15)
+        return snap(self.x + self.width + 1.15)
 
     def draw(self, kit, cell):
-        side = f"{self.side}u"
-        for layer, datatype, points in kit.shapes("cmim", {"w": side, "l": side}):
+        size = {"w": f"{self.width}u", "l": f"{self.height}u"}
+        for layer, datatype, points in kit.shapes("cmim", size):
             cell.add(gdstk.Polygon([(snap(px + self.x), snap(py + self.y)) for px, py in points],
                                    layer=layer, datatype=datatype))
 
         # bottom plate to the vss line
         vss = COLUMN_X["vss"]
-        for y in (self.y - 0.3, self.y + self.side + 0.3):
+        for y in (self.y - 0.3, self.y + self.height + 0.3):
             square(cell, VIA4, vss, y, VIA)
 
         # top plate: TopMetal1 out past Metal5, TopVia1, Metal5 and Via4 down to a Metal4 island
         xi = self.island_x()
-        yc = snap(self.y + self.side / 2)
+        yc = snap(self.y + self.height / 2)
         box(cell, TOPMETAL1, self.x + 0.38, yc - 0.82, xi + 0.63, yc + 0.82)
         square(cell, TOPVIA1, xi, yc, 0.42)
         square(cell, METAL5, xi, yc, 0.62)
@@ -580,7 +581,7 @@ def pixel_tile():
             mos("pmos", "detb", "clrb", "vdd", "0.3u", lv),
             mos("pmos", "detb", "gate", "vdd", "0.3u", lv),
             mos("pmos", "det", "detb", "vdd", "0.3u", lv, flip=True),
-            mos("pmos", "mem", "rst_b", "vdd", "0.15u", "1u"),
+            mos("pmos", "mem", "rst_b", "vdd", "0.3u", "1u"),
             mos("pmos", "clrb", "rch", "vdd", "0.3u", lv),
             mos("pmos", "d1b", "det", "vdd", "0.3u", lv),
             mos("pmos", "rch", "d1b", "vdd", "0.3u", lv, flip=True),
@@ -594,7 +595,7 @@ def pixel_tile():
             mos("nmos", "detb", "gate", "dl1", "0.3u", lv, flip=True),
             mos("nmos", "det", "detb", "vss", "0.3u", lv),
             mos("nmos", "dhx", "det", "vss", "0.3u", lv, flip=True),
-            mos("nmos", "stk", "det", "vss", "0.3u", lv, flip=True),
+            mos("nmos", "stk", "det", "vss", "0.6u", lv, flip=True),
             mos("nmos", "dpx", "rch", "vss", "0.3u", lv, flip=True),
             mos("nmos", "clrb", "vdd", "dpx", "0.15u", "4u"),
             tap("ptap", "vss"),
@@ -603,11 +604,13 @@ def pixel_tile():
             # contacts at the left end, far from the floating stk node, which the cathode's swing would pump
             Device("rhigh", {"a": "cath", "b": "vq"}, w="0.5u", l="11u", b=3, left=True),
             mos("nmos", "mem", "gate", "stk", "0.3u", lv),
-            mos("nmos", "bl", "rsel", "mem", "0.15u", lv),
+            mos("nmos", "bl", "rsel", "mem", "0.3u", lv),
             tap("ptap", "vss"),
         ], gap=0.6),
     ]
-    memory = Capacitor("mem", 5.8, 10.8, 0.0)
+    # The memory grows to the left up to the vdd line and stops short of the signal lines beyond
+    # it. Its right edge stays where the island and the bitline's clearance want it.
+    memory = Capacitor("mem", 8.0, 6.0, 8.6, 0.0)
     tile = Tile("kiln_pixel", rows, full_width=["rsel"], riser_x={"mem": memory.island_x()})
     return tile, memory
 
@@ -661,7 +664,7 @@ def sense_tile():
             tap("ptap", "vss"),
         ], gap=0.6),
     ]
-    reference = Capacitor("vrefi", 4.08, 12.1, 0.0)
+    reference = Capacitor("vrefi", 4.08, 4.08, 12.1, 0.0)
     tile = Tile("kiln_sense_amp", rows, ports_left=["pre_b", "sae", "vref", "hit"],
                 riser_x={"vrefi": reference.island_x()})
     return tile, reference
@@ -671,7 +674,7 @@ def place_capacitor(tile, capacitor, rows):
     """Centre a capacitor over the given rows once their y is known."""
     low = tile.rows[rows[0]].base
     high = tile.rows[rows[1]].base
-    capacitor.y = snap((low + high) / 2 - capacitor.side / 2)
+    capacitor.y = snap((low + high) / 2 - capacitor.height / 2)
 
 
 def build(kit, output):
