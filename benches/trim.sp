@@ -35,9 +35,13 @@ vframe frame_s 0 pwl(0 0 {t_frame-0.05n} 0 {t_frame+0.05n} {vdd} {t_frame+19.95n
 rframe frame_s frame 200
 vread read 0 0
 vpd pd 0 0
-vtrig trig_s 0 pulse(0 {vdd} 50n 0.1n 0.1n 5n 50n)
+* trig and ref in two bursts, one through the search and one into the measured window, since
+* a trigger costs the column a few hundred Newton iterations; the search ends by 2.1 us
+vtrig_search trig_s trig_measure pulse(0 {vdd} {t_cal} 0.1n 0.1n 5n 50n 39)
+vtrig_measure trig_measure 0 pulse(0 {vdd} {t_frame} 0.1n 0.1n 5n 50n 3)
 rtrig trig_s trig 200
-vref ref_s 0 pulse(0 {vdd} 55n 0.1n 0.1n 5n 50n)
+vref_search ref_s ref_measure pulse(0 {vdd} {t_cal+5n} 0.1n 0.1n 5n 50n 39)
+vref_measure ref_measure 0 pulse(0 {vdd} {t_frame+5n} 0.1n 0.1n 5n 50n 3)
 rref ref_s ref 200
 
 xcol cath0 cath1 cath2 cath3 cath4 cath5 cath6 cath7 trig ref iref vref
@@ -72,11 +76,10 @@ xspad7 cath7 anode 0 spad
 * The analysis and the measures are started here and not by .tran and .meas lines, because in
 * batch mode ngspice would run a .tran line a second time after the control block, and the
 * co-simulated logic cannot be started twice.
-* The largest step is 0.5 ns. With 2 ns, some corners stopped with 'timestep too small' a few ns
-* after a trigger edge, where a long step had to be cut back onto a source corner or an event of
-* the co-simulated logic.
+* The co-simulated RTL runs at a 1 ns precision, and Icarus's shim reports any step back
+* longer than that, so no step may be longer than 1 ns.
 .control
-tran 2n 3050n 0 0.5n
+tran 2n 3050n 0 1n
 
 * every time point of the search, for the trial count
 set wr_singlescale

@@ -36,9 +36,13 @@ vread read 0 0
 * pd rises 8 ns into a window and falls 300 ns later, which ends the exposure
 vpd pd_s 0 pwl(0 0 {t_pd-0.05n} 0 {t_pd+0.05n} {vdd} {t_wake-0.05n} {vdd} {t_wake+0.05n} 0)
 rpd pd_s pd 200
-vtrig trig_s 0 pulse(0 {vdd} 50n 0.1n 0.1n 5n 50n)
+* trig and ref through the search, then from the frame to the end: in the window that pd
+* ends, in power-down, in the hold-off and after it
+vtrig_search trig_s trig_late pulse(0 {vdd} {t_cal} 0.1n 0.1n 5n 50n 39)
+vtrig_late trig_late 0 pulse(0 {vdd} {t_frame} 0.1n 0.1n 5n 50n 27)
 rtrig trig_s trig 200
-vref ref_s 0 pulse(0 {vdd} 55n 0.1n 0.1n 5n 50n)
+vref_search ref_s ref_late pulse(0 {vdd} {t_cal+5n} 0.1n 0.1n 5n 50n 39)
+vref_late ref_late 0 pulse(0 {vdd} {t_frame+5n} 0.1n 0.1n 5n 50n 27)
 rref ref_s ref 200
 
 xcol cath0 cath1 cath2 cath3 cath4 cath5 cath6 cath7 trig ref iref vref
@@ -60,12 +64,11 @@ xspad5 cath5 anode 0 spad
 xspad6 cath6 anode 0 spad
 xspad7 cath7 anode 0 spad
 
-* Started from the control block alone, so that batch mode runs it once. The largest step is
-* 0.25 ns: with the trim bench's 0.5 ns, ss_cold still stopped with 'timestep too small' a few ns
-* after a trigger edge (4.10 us, node xiref.bias).
+* Started from the control block alone, so that batch mode runs it once. No step may be longer
+* than the co-simulated RTL's 1 ns precision.
 .control
 save trig pd cath7 xcol.gate frame busy
-tran 2n 4250n 0 0.25n
+tran 2n 4250n 0 1n
 let gate = v(xcol.gate)
 set wr_singlescale
 set wr_vecnames

@@ -308,7 +308,8 @@ set wr_vecnames
 wrdata column_outputs.txt win hit samp dvalid
 quit
 .endc
-.tran 2n {T_END * 1e9:g}n
+* no step longer than the co-simulated RTL's 1 ns precision
+.tran 2n {T_END * 1e9:g}n 0 1n
 .meas tran i_vdd avg i(vdd) from={T_FROM * 1e9:g}n to={T_TO * 1e9:g}n
 .meas tran i_vddh avg i(vddh) from={T_FROM * 1e9:g}n to={T_TO * 1e9:g}n
 .end
