@@ -16,7 +16,7 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Re-arm after the window's end at ss, 1.08 V and 105 C (drawn strip).** The crossing run (make crossings, ss_hot_low) measured a dead time of 49 ns on the extracted strip, because the recharge pulse came after gate fell and the pixel re-armed only in the next window. On the drawn strip det kicks d1b about 0.4 V above vdd as it rises, and the 0.15u/14u hold-off device then needs about 5 ns at 105 C to bring d1b down to the recharge inverter's trip point. A 10u device still missed the window. With 0.15u/7u the same case measures 7.2 ns, the five corners 3.8 to 5.5 ns (dead_time bench, extracted strip, 2026-12-21), and det still lasts 4.4 ns at ff_hot, more than twice the time the stack needs to empty the storage node. The case is kept as the row dead_time_ss_hot.
 
-**Read margin lost to the select device's spread.** The column bench read every bit right, but under mismatch the worst bitline margin against vref fell to 136 mV at ss_cold and 157 mV at sf_cold (8 samples each, schematic with the extracted strip, 2026-12-21), against 209 and 212 mV nominal. With a 50 fF memory and the column's 45 fF bitline, a hit can only pull the bitline to 0.47 vdd, about 240 mV under vref at 1.08 V. Near that level the 0.15u/0.13u select device has almost no gate drive left, so the share was still creeping at sae, and the device's threshold spread (28 mV sigma) moved the level by tens of mV. A wider select device settles, but a 1u/0.13u device leaks 1.0 nA into a stored hit at ff_hot against 0.29 nA, and a longer channel leaks more still in this kit (1.8 nA for 0.3u/0.3u, each from a single device's operating point with 1.32 V across it), so neither fits the retention budget. We made the memory an 8u x 6u MIM (about 72 fF), which brings the share's end to about 0.38 vdd, where the select device still has gate drive. The select device is now 0.3u/0.13u, which leaks no more than the 0.15u device because of the narrow-width threshold shift. The reset device went to 0.3u/1u so it still resets the memory within the frame reset, and the det device to 0.6u so the stack still empties it in about 2.2 ns at ss_cold. The gate device stays at 0.3u, because part of its channel charge pumps a stored hit at every window: with a 0.45u gate device the hit rose 85 mV at ff_hot, against 74 mV now. The same column runs (0.5 ns largest step, 8 samples each) now read a worst margin of 335 mV at ss_cold and 300 mV at sf_cold, and the retention bench at ff_hot a hit risen by 74 mV with 420 mV of margin (both on the schematic with the extracted strip, 2026-12-21). The weakest bit is pixel 4's hit in the second pattern. Its photon comes 2.8 ns before gate falls, so the stack has only just emptied the memory when the window closes. The sense amplifier bench now uses the pixel's own memory and select device, and reads a hit risen by 100 mV with 311 mV of margin at ss_cold (schematic). An empty memory now droops 0.22 V at ff_hot, against 0.17 V before, through the wider det device, which is still far from the level where the select device would conduct.
+**Read margin lost to the select device's spread.** The column bench read every bit right, but under mismatch the worst bitline margin against vref fell to 136 mV at ss_cold and 157 mV at sf_cold (8 samples each, schematic with the extracted strip, 2026-12-21), against 209 and 212 mV nominal. With a 50 fF memory and the column's 45 fF bitline, a hit can only pull the bitline to 0.47 vdd, about 240 mV under vref at 1.08 V. Near that level the 0.15u/0.13u select device has almost no gate drive left, so the share was still creeping at sae, and the device's threshold spread (28 mV sigma) moved the level by tens of mV. A wider select device settles, but a 1u/0.13u device leaks 1.0 nA into a stored hit at ff_hot against 0.29 nA, and a longer channel leaks more still in this kit (1.8 nA for 0.3u/0.3u, each from a single device's operating point with 1.32 V across it), so neither fits the retention budget. We made the memory an 8u x 6u MIM (about 72 fF), which brings the share's end to about 0.38 vdd, where the select device still has gate drive. The select device is now 0.3u/0.13u, which leaks no more than the 0.15u device because of the narrow-width threshold shift. The reset device went to 0.3u/1u so it still resets the memory within the frame reset, and the det device to 0.6u so the stack still empties it in about 2.2 ns at ss_cold. The gate device stays at 0.3u, because part of its channel charge pumps a stored hit at every window: with 0.45u gate and det devices the hit rose 85 mV at ff_hot, against 74 mV with the 0.3u gate device and the 0.6u det device. The same column runs (0.5 ns largest step, 8 samples each) now read a worst margin of 335 mV at ss_cold and 300 mV at sf_cold, and the retention bench at ff_hot a hit risen by 74 mV with 420 mV of margin (both on the schematic with the extracted strip, 2026-12-21). The weakest bit is pixel 4's hit in the second pattern. Its photon comes 2.8 ns before gate falls, so the stack has only just emptied the memory when the window closes. The sense amplifier bench now uses the pixel's own memory and select device, and reads a hit risen by 100 mV with 311 mV of margin at ss_cold (schematic). An empty memory now droops 0.22 V at ff_hot, against 0.17 V before, through the wider det device, which is still far from the level where the select device would conduct.
 
 ## Sense amplifier
 
