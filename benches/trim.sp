@@ -9,7 +9,7 @@ kiln-gate trim: search co-simulated with the column, then the gate delay at the 
 
 * The logic holds busy for up to 500 ns after reset and drops a request raised meanwhile,
 * so cal comes at 550 ns.
-.param t_cal=550n t_frame=2900n t_measure=3000n
+.param t_cal=550n t_frame=2200n t_measure=2300n
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -36,11 +36,12 @@ rframe frame_s frame 200
 vread read 0 0
 vpd pd 0 0
 * trig and ref in two bursts, one through the search and one into the measured window, since
-* a trigger costs the column a few hundred Newton iterations; the search ends by 2.1 us
-vtrig_search trig_s trig_measure pulse(0 {vdd} {t_cal} 0.1n 0.1n 5n 50n 39)
+* a trigger costs the column a few hundred Newton iterations; busy falls at 2.08 us after the
+* search at every corner, sample and phase
+vtrig_search trig_s trig_measure pulse(0 {vdd} {t_cal} 0.1n 0.1n 5n 50n 33)
 vtrig_measure trig_measure 0 pulse(0 {vdd} {t_frame} 0.1n 0.1n 5n 50n 3)
 rtrig trig_s trig 200
-vref_search ref_s ref_measure pulse(0 {vdd} {t_cal+5n} 0.1n 0.1n 5n 50n 39)
+vref_search ref_s ref_measure pulse(0 {vdd} {t_cal+5n} 0.1n 0.1n 5n 50n 33)
 vref_measure ref_measure 0 pulse(0 {vdd} {t_frame+5n} 0.1n 0.1n 5n 50n 3)
 rref ref_s ref 200
 
@@ -76,10 +77,11 @@ xspad7 cath7 anode 0 spad
 * The analysis and the measures are started here and not by .tran and .meas lines, because in
 * batch mode ngspice would run a .tran line a second time after the control block, and the
 * co-simulated logic cannot be started twice.
-* The co-simulated RTL runs at a 1 ns precision, and Icarus's shim reports any step back
-* longer than that, so no step may be longer than 1 ns.
+* The largest step is set by accuracy. The arming edge of a window moved by up to 0.12 ns
+* between a 1 ns and a 0.25 ns step, and by up to 40 ps between 0.5 and 0.25 ns (wake bench,
+* sf_cold), because the ramps' small nodes leave the truncation error to the largest step.
 .control
-tran 2n 3050n 0 1n
+tran 2n 2350n 0 0.5n
 
 * every time point of the search, for the trial count
 set wr_singlescale

@@ -7,7 +7,7 @@ kiln-gate wake: power-down in a window, then wake-up to a trimmed gate edge
 .param phase=0
 * The logic holds busy for up to 500 ns after reset or power-down and drops a request raised
 * meanwhile, so cal comes at 550 ns and the frame after wake-up 530 ns after pd falls.
-.param t_cal=550n t_frame=2900n t_pd=3058n t_wake=3358n t_restart=3888n
+.param t_cal=550n t_frame=2200n t_pd=2358n t_wake=2658n t_restart=3188n
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -38,10 +38,10 @@ vpd pd_s 0 pwl(0 0 {t_pd-0.05n} 0 {t_pd+0.05n} {vdd} {t_wake-0.05n} {vdd} {t_wak
 rpd pd_s pd 200
 * trig and ref through the search, then from the frame to the end: in the window that pd
 * ends, in power-down, in the hold-off and after it
-vtrig_search trig_s trig_late pulse(0 {vdd} {t_cal} 0.1n 0.1n 5n 50n 39)
+vtrig_search trig_s trig_late pulse(0 {vdd} {t_cal} 0.1n 0.1n 5n 50n 33)
 vtrig_late trig_late 0 pulse(0 {vdd} {t_frame} 0.1n 0.1n 5n 50n 27)
 rtrig trig_s trig 200
-vref_search ref_s ref_late pulse(0 {vdd} {t_cal+5n} 0.1n 0.1n 5n 50n 39)
+vref_search ref_s ref_late pulse(0 {vdd} {t_cal+5n} 0.1n 0.1n 5n 50n 33)
 vref_late ref_late 0 pulse(0 {vdd} {t_frame+5n} 0.1n 0.1n 5n 50n 27)
 rref ref_s ref 200
 
@@ -64,11 +64,12 @@ xspad5 cath5 anode 0 spad
 xspad6 cath6 anode 0 spad
 xspad7 cath7 anode 0 spad
 
-* Started from the control block alone, so that batch mode runs it once. No step may be longer
-* than the co-simulated RTL's 1 ns precision.
+* Started from the control block alone, so that batch mode runs it once. With a 1 ns largest
+* step, one window after the wake-up came 0.12 ns early, which moves the wake-up time by a
+* trigger period; with 0.5 ns the windows stay within 40 ps of those at 0.25 ns.
 .control
 save trig pd cath7 xcol.gate frame busy
-tran 2n 4250n 0 1n
+tran 2n 3550n 0 0.5n
 let gate = v(xcol.gate)
 set wr_singlescale
 set wr_vecnames

@@ -249,9 +249,10 @@ vcal cal_s 0 0
 rcal cal_s cal 200
 vpd pd_s 0 0
 rpd pd_s pd 200
-vtrig trig_s 0 pulse(0 {vdd} 50n 0.1n 0.1n 5n 50n)
+* trig and ref from the end of the wake-up hold-off, which ignores them
+vtrig trig_s 0 pulse(0 {vdd} 500n 0.1n 0.1n 5n 50n)
 rtrig trig_s trig 200
-vref ref_s 0 pulse(0 {vdd} 55n 0.1n 0.1n 5n 50n)
+vref ref_s 0 pulse(0 {vdd} 505n 0.1n 0.1n 5n 50n)
 rref ref_s ref 200
 """
 
