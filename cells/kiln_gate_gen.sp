@@ -35,10 +35,11 @@ xpoff vpr pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * DAC: unit 0.4u/6u (2.4 um2, lv PMOS matches better than lv NMOS), about 130 nA
 * Each weight is one device of scaled width so that every weight draws its own mismatch.
 * Fingers of the unit width keep the narrow-width shift the same in every weight.
-* 45 units: fixed part, so code 0 to 63 spans 2.4 in current. The part of the arming delay that
-* does not scale with the current runs from about 1.8 ns (ff_hot) to 3.0 ns (ss at 105 C), and
-* the wide span keeps both ends in range with about 0.2 ns to spare.
-xp0 vbn vpr vdd vdd sg13_lv_pmos w=18u l=6u ng=45 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+* 27 units: fixed part, so code 0 to 63 spans 3.3 in current. The part of the arming delay that
+* does not scale with the current runs from about 1.8 ns (ff, 1.32 V, -40 C) to 3.3 ns (ss at
+* 105 C), and the arming ramp's own charge kick and bias dip add a part that hardly scales either.
+* With this span code 0 stays above 5.5 ns and code 63 below 4.55 ns at every corner and crossing.
+xp0 vbn vpr vdd vdd sg13_lv_pmos w=10.8u l=6u ng=27 as=3.672p ad=3.672p ps=22.28u pd=22.28u
 xp1 db0 vpr vdd vdd sg13_lv_pmos w=0.4u l=6u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xp2 db1 vpr vdd vdd sg13_lv_pmos w=0.8u l=6u ng=2 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xp3 db2 vpr vdd vdd sg13_lv_pmos w=1.6u l=6u ng=4 as=0.544p ad=0.544p ps=3.88u pd=3.88u
@@ -54,7 +55,7 @@ xs4 db3 trim3 vbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 xs5 db4 trim4 vbn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs6 db5 trim5 vbn vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* starving bias: 12 units carry the DAC current, about 1.1 uA each at code 32
+* starving bias: 12 units carry the DAC current, about 0.5 uA each at code 32 (tt)
 xnb vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=12 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xboff vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -109,19 +110,19 @@ xwp win qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 * ramp shares its charge with the long starver's channel and the delay collapses.
 * The precharge devices (0.3u/0.13u) clear the line unstarved in well under a nanosecond.
 * arming tap
-* 6 units, 6.6 fF: the cathode arms at 5.0 ns near code 20 (tt)
+* 6 units, 3.6 fF: the cathode arms at 5.0 ns near code 20 (tt)
 xl1p r1 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl1s r1 vbn s1 vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xl1n s1 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc1 r1 vss cap_cmim w=2.09u l=2.09u
+xc1 r1 vss cap_cmim w=1.55u l=1.55u
 xi1n o1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1p o1 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * clamp release tap, in parallel with the arming tap
-* 6 units, 5.0 fF: a fixed fraction of the arming delay, off_h falls about 0.5 ns before arming
+* 6 units, 2.7 fF: a fixed fraction of the arming delay, off_h falls 0.4 to 1 ns before arming
 xl0p r0 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl0s r0 vbn s0 vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xl0n s0 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc0 r0 vss cap_cmim w=1.82u l=1.82u
+xc0 r0 vss cap_cmim w=1.35u l=1.35u
 xi0n o0 r0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi0p o0 r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * arm pulse end
@@ -141,11 +142,13 @@ xl2n s2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xi2n o2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p o2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * window end tap
-* 3 units, 13.5 fF: about 10 ns (tt); gate falls, then off_h rises and vq falls
+* One unit on the iref pin and 9.8 fF: about 9 ns (tt); gate falls, then off_h rises and vq falls.
+* Starved from the pin and not from the DAC, so the window keeps its width at every code. On the
+* DAC it followed the trim, and the search left it 10.6 to 13.8 ns wide over the corners.
 xl3p r3 o2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl3s r3 vbn s3 vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xl3s r3 iref s3 vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl3n s3 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc3 r3 vss cap_cmim w=3u l=3u
+xc3 r3 vss cap_cmim w=2.55u l=2.55u
 xi3n o3 r3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi3p o3 r3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * latch clear

@@ -7,8 +7,10 @@ xrq vq cath vss rhigh w=0.5u l=11u b=3
 xma cath arm_hb vddh vddh sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmc cath off_h vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmk cath vcas sn vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 20 fF: stands for the SPAD junction
-xcj cath vss cap_cmim w=3.65u l=3.65u
+* 24 fF, against the pixel's 20 fF junction: the replica senses arming about 5 ps (ff) to
+* 15 ps (ss) later than pixel 7, so the search lands that much earlier. The search rounds
+* upward, by up to a whole LSB, and an LSB is about 95 ps at the fast corners.
+xcj cath vss cap_cmim w=4u l=4u
 
 * sense inverter and keeper
 xinvn senseb sn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -4,14 +4,14 @@
 
 * clock buffer
 * The same two inverters as the replica's output buffer, so the two delays largely cancel in the
-* trim loop at every corner, and the decision no longer depends on the slope of ref. The 13.5 fF
-* load is less than the return wire's 51 fF on purpose: the search rounds upward by up to an
-* LSB of about 55 ps at ff_hot, and the lighter load sets the decision early by about as much.
+* trim loop at every corner, and the decision no longer depends on the slope of ref. The 6 fF
+* load is less than the return wire's 51 fF on purpose and sets the decision about 10 ps (ff)
+* to 30 ps (ss) early. With 13.5 fF the offset reached 39 ps at ss, 1.08 V, -40 C and bcs.
 xc1n clki clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc1p clki clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc2n ck clki vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xc2p ck clki vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcw ck vss cap_cmim w=3u l=3u
+xcw ck vss cap_cmim w=2u l=2u
 
 * data and its complement
 xdin db d vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -9,7 +9,13 @@ bench was run once at each crossing, outside CI, with
 which runs `signoff sim tools/crossings.toml pixel dead_time sense_amp sampler gate_gen power_switch`
 at every corner of tools/crossings.toml. The run quoted here was made on 2026-12-21 with the circuits
 of the commit that adds this page. The strip (pixels 0 to 3 and the sense amplifier) is the extracted
-layout in dead_time, and the schematic in the pixel and sense_amp benches.
+layout in dead_time, and the schematic in the pixel and sense_amp benches. The sampler and gate_gen
+columns were run again on 2026-12-21 after the trim span was widened and the sampler's clock load
+lightened, with
+
+    signoff sim tools/crossings.toml gate_gen sampler --corner NAME --samples 0
+
+at every crossing, on the schematic.
 
 | Crossing | Process | vdd | vddh | Temperature | res, cap |
 |---|---|---|---|---|---|
@@ -30,12 +36,12 @@ search needs 5.0 ns to lie between them.
 
 | Crossing | Dead time, strip (ns) | Dead time, pixel (ns) | Sense margin (mV) | Sampler offset (ps) | Resolution (ps) | Arming at code 0 / 63 (ns) | Window at code 0 / 63 (ns) | vdd_sw settling margin (ns) | Code bits changed |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 5.51 | 3.76 | 227 | 31.5 | 1202 | 6.79 / 4.45 | 16.7 / 8.8 | 24.4 | 0 |
-| ff_hot_low | 4.79 | 3.26 | 239 | -1.7 | 523 | 5.45 / 3.55 | 14.2 / 7.8 | 43.9 | 0 |
-| ss_hot_low | 7.17 | 4.79 | 246 | 4.9 | 948 | 6.99 / 4.81 | 17.0 / 9.1 | 32.1 | 0 |
-| ff_cold_high | 2.75 | 1.83 | 299 | 1.4 | 335 | 4.93 / 3.07 | 13.8 / 7.2 | 51.2 | 0 |
-| ss_cold_bcs | 5.37 | 3.66 | 217 | 39.0 | 1148 | 6.38 / 4.23 | 15.3 / 8.1 | 29.3 | 0 |
-| ff_hot_wcs | 3.96 | 2.72 | 313 | -18.0 | 365 | 5.81 / 3.59 | 16.6 / 9.0 | 47.9 | 0 |
+| ss_cold | 5.51 | 3.76 | 227 | -0.6 | 1163 | 7.45 / 4.25 | 12.9 / 11.4 | 24.4 | 0 |
+| ff_hot_low | 4.79 | 3.26 | 239 | -16.2 | 506 | 5.93 / 3.28 | 10.3 / 9.1 | 43.9 | 0 |
+| ss_hot_low | 7.17 | 4.79 | 246 | -26.3 | 914 | 7.55 / 4.54 | 12.5 / 11.0 | 32.1 | 0 |
+| ff_cold_high | 2.75 | 1.83 | 299 | -8.3 | 325 | 5.55 / 2.90 | 10.8 / 9.5 | 51.2 | 0 |
+| ss_cold_bcs | 5.37 | 3.66 | 217 | 12.2 | 1111 | 7.09 / 4.09 | 11.7 / 10.2 | 29.3 | 0 |
+| ff_hot_wcs | 3.96 | 2.72 | 313 | -30.0 | 353 | 6.28 / 3.24 | 12.2 / 11.3 | 47.9 | 0 |
 
 The sense amplifier made no decision error at any crossing.
 
@@ -47,10 +53,14 @@ pulse came after gate fell, so the pixel re-armed only in the next window. The h
 now 0.15u/7u, the figure above is 7.2 ns, and the case is kept as the row dead_time_ss_hot.
 
 **Trim range at its end at ff_cold_high.** At the fastest point of the delay line, code 0 (the
-slowest setting) arms pixel 7 only 4.93 ns after trig. The search there ends at code 0 with the edge
-about 70 ps early, inside the ±150 ps of the gate_delay row but with no range left. The trim span
-needs widening at its slow end. This is listed in signoff/pending, and the trim bench has not been
-run at this crossing.
+slowest setting) armed pixel 7 only 4.93 ns after trig, so the search there ended at code 0 with no
+range left. The DAC's fixed part went from 45 to 27 units and the arming MIM from 6.6 to 3.6 fF, and
+code 0 now arms at 5.55 ns there, while code 63 arms at 4.54 ns at ss_hot_low, the slow end. The
+window end now runs on a current from the iref pin, so its width no longer follows the code. The trim
+bench at this crossing searched code 5 and armed pixel 7 5.05 ns after trig (schematic, with the
+window end's MIM at 9.4 fF). With the final 9.8 fF the same run stopped with 'timestep too small'
+at 1.75 us, as runs of the trim deck with its 1 ns largest step also do at some other corners.
 
-**Sampler offset at ss_cold_bcs.** The decision point lies 39 ps from the replica's edge, 4 ps past
-its 35 ps budget. The budget is one term of the edge error, and the gate_delay rows measure the whole.
+**Sampler offset at ss_cold_bcs.** The decision point lay 39 ps from the replica's edge, 4 ps past
+its 35 ps budget. The sampler's clock load went from 13.5 to 6 fF, which moves the decision earlier
+at every crossing, and the offsets now lie between -30.0 ps (ff_hot_wcs) and 12.2 ps (ss_cold_bcs).
