@@ -25,7 +25,7 @@ xpix5 cath5 vq arm_hb off_h vcas gate rst_b rsel5 bl vdd vddh vss kiln_pixel
 xpix6 cath6 vq arm_hb off_h vcas gate rst_b rsel6 bl vdd vddh vss kiln_pixel
 xpix7 cath7 vq arm_hb off_h vcas gate rst_b rsel7 bl vdd vddh vss kiln_pixel
 
-* wire of pixels 4 to 7, four drawn pixel tiles of 36.6 um
+* wire of pixels 4 to 7, four drawn pixel tiles of 36.8 um
 * Each line carries what the extracted strip gives it over its four pixels (Magic, capacitance only).
 xw_vq vq vss cparasitic c=20f
 xw_arm arm_hb vss cparasitic c=28f
