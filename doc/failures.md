@@ -80,6 +80,16 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Trim range short at ss and 105 C.** With the robust pulse, code 63 armed pixel 7 at 5.12 ns at ss and 105 C (gate_gen bench, schematic), because the part of the arming delay that does not scale with the current runs from about 1.8 ns at ff_hot to 3.0 ns there. The DAC's fixed part went from 70 units to 45, the arming and clamp-release MIMs were scaled to 0.75 of their area and the window end's MIM with them, and the two starved stages without a MIM got 15 units in place of 12. A first try that raised the unit current instead (a 23-unit reference diode) broke the DAC at ss_cold (a 47 to 48 step of 3.2 LSB, dac bench), because vbn rose and the DAC sources ran out of headroom; the starving diode now has 12 units and the stage devices were scaled with it. Pixel 7 now arms at 5.39 ns (ff_hot) to 6.99 ns (ss at 105 C) at code 0 and at 3.34 ns (ff_hot) to 4.81 ns (ss at 105 C) at code 63 (gate_gen bench, schematic), and the searches land on codes 6 (ff_hot) to 54 (ss at 105 C).
 
+**Trim range at its end at ff, 1.32 V, 3.6 V, -40 C.** The crossing run (gate_gen bench, schematic) armed pixel 7 only 4.93 ns after trig at code 0, so the search there ended on its rail, and code 63 armed it at 4.81 ns at ss, 1.08 V, 3.0 V and 105 C, only 40 ps inside the band. A lower fixed part alone would have lengthened code 63 as well. Part of the arming ramp does not scale with its MIM either. When the switch under the 6-unit starver closes, the starver's channel draws part of its charge from the ramp, which jumps 0.2 V (code 0) to 0.35 V (code 63) above vdd, and the 0.4 V drop of its source pulls vbn down by 35 to 50 mV for a few ns. Both are a fixed charge, so they cost Q/I whatever the MIM, and they grow with the code. The DAC's fixed part went from 45 to 27 units (a span of 3.3 in current), and the arming and clamp-release MIMs from 6.6 and 5.0 fF to 3.6 and 2.7 fF. Pixel 7 now arms at 5.55 ns at code 0 at ff, 1.32 V, 3.6 V, -40 C and at 4.54 ns at code 63 at ss, 1.08 V, 3.0 V, 105 C (gate_gen bench, schematic, 2026-12-21). Keeping the precharge device on for two more inverter delays, so that it would absorb the starver's charge, gained only 0.2 ns at both ends and was dropped.
+
+**Window width followed the code.** After the search the window lasted 10.6 ns (ss_cold) to 13.8 ns (ff_hot), because the window-end stage was starved from the DAC, and with the wider span it reached 20 ns at code 0 at ff, 1.32 V, 3.6 V, -40 C. That stage now runs on one bias unit from the iref pin with a 9.8 fF MIM, so its delay no longer follows the trim. After the search the window is 10.2 ns (sf_cold) to 11.9 ns (fs_hot) wide (trim bench, schematic).
+
+**LSB of about 85 ps at the fast corners (open).** A stage's delay goes as 1/I and the DAC is linear in the code, so one LSB is the trimmed part of the delay divided by the units that carry the current. The fast corners search to codes 5 to 8, where 32 to 35 units carry it, and one LSB moves pixel 7 by 84 ps at ff, 1.32 V, 3.6 V, -40 C and 85 ps at ff_hot, against the 50 ps of the edge budget, which puts the budget's sum at 175 ps against the 150 ps of the specification. The slow corners land at codes 35 to 47 with steps of 21 to 31 ps, and tt, sf_cold and fs_hot have 52 to 58 ps (gate_gen bench at the searched code and the next, schematic). The search keeps the last code whose edge the sampler saw after ref, so the gate lands up to one LSB after the loop's threshold. To pull that threshold earlier the replica's junction stand-in went from 20 to 24 fF and the sampler's clock load from 13.5 to 6 fF. The searches now end at 4.91 ns (ss_cold) to 5.14 ns (ff_hot) over the five corners (trim bench, schematic), so ff_hot keeps only 11 ps to its limit. Its threshold lies between codes 9 and 8 (5.014 and 5.099 ns on the gate_gen bench), and the trim bench measures code 8 about 40 ps later than the gate_gen bench does. A 6-bit linear DAC cannot span 3.3 and keep a 50 ps LSB where the current is lowest. By our estimate a trim that switches the ramp's MIM instead of its current would give even steps of about 40 ps over the same span.
+
+**Sampler offset at ss, 1.08 V, -40 C with bcs.** The decision point lay 39 ps from the replica's edge there (make crossings), past its 35 ps budget, while ff, 1.32 V, 105 C with wcs sat at -18 ps. The 6 fF clock load moves every corner earlier, and the sampler bench now measures -30.0 ps (ff_hot_wcs) to 12.2 ps (ss_cold_bcs) over the five corners and the crossings (schematic).
+
+**Trim runs stopped with a 1 ns step.** With the trim deck's largest step at 1 ns, the runs at ff, 1.32 V, 3.6 V, -40 C (1.00 and 1.75 us, node iref or cause unrecorded), at tt with trig 7.5 ns off the clock (1.52 us, node xiref.bias) and five of eight mismatch samples at tt (0.81 to 1.82 us) stopped with 'timestep too small'. The gate generator of before stopped the same way at ff, 1.32 V, 3.6 V, -40 C and at sf_cold, so the stops did not come from the new sizes. The same runs at one code also moved pixel 7 by up to 86 ps (ff_hot, code 8: 5.140, 5.054 and 5.053 ns, against 5.099 ns on the gate_gen bench). With the 0.5 ns step all of these ran through, and the trim bench searched code 5 at ff, 1.32 V, 3.6 V, -40 C and armed pixel 7 5.047 ns after trig.
+
 ## Column and benches
 
 **Column runs stopped under mismatch.** The clean-clone run of 2026-12-21 lost 4 of the 40 mismatch runs of the column bench. Two stopped with 'timestep too small' 3 ns after the measured window's trigger (tt sample 1 at node iref, ss_cold sample 3), the same stop that the trim and wake decks had shown with a 2 ns largest step. The other two (ss_cold and sf_cold, sample 7) found no operating point, since with rst_n high at time zero the column's latches are free to sit anywhere. The column deck now steps at most 0.5 ns and holds rst_n low through the operating point, then raises it at 1 ns and lowers it again at 2 ns, so the co-simulated flops on ref still see a reset edge. All 18 ss_cold and sf_cold runs, samples included, then read both patterns without error. The smaller step costs time: a column run at tt now takes about 5,300 time points, about two minutes on one core, over the 90 s budget (open).
