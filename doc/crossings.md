@@ -57,9 +57,8 @@ slowest setting) armed pixel 7 only 4.93 ns after trig, so the search there ende
 range left. The DAC's fixed part went from 45 to 27 units and the arming MIM from 6.6 to 3.6 fF, and
 code 0 now arms at 5.55 ns there, while code 63 arms at 4.54 ns at ss_hot_low, the slow end. The
 window end now runs on a current from the iref pin, so its width no longer follows the code. The trim
-bench at this crossing searched code 5 and armed pixel 7 5.05 ns after trig (schematic, with the
-window end's MIM at 9.4 fF). With the final 9.8 fF the same run stopped with 'timestep too small'
-at 1.75 us, as runs of the trim deck with its 1 ns largest step also do at some other corners.
+bench at this crossing searched code 5, armed pixel 7 5.047 ns after trig and left the window 10.4 ns
+wide (schematic, 2026-12-21).
 
 **Sampler offset at ss_cold_bcs.** The decision point lay 39 ps from the replica's edge, 4 ps past
 its 35 ps budget. The sampler's clock load went from 13.5 to 6 fF, which moves the decision earlier
