@@ -3,8 +3,8 @@
 kiln-gate is a hard macro in IHP SG13G2: one time-gated SPAD column of eight pixels, each with a
 one-bit dynamic memory, for a gated-ranging chip that fires the column at up to 20 MHz, reads it
 once a frame and powers it down between bursts. Every pixel arms its SPAD only inside a window that
-opens 5.0 ns after the trigger at the farthest pixel and stays open for 10 to 14 ns. A detection
-inside the window discharges a 50 fF MIM storage node, and a precharged bitline carries the stored
+opens 5.0 ns after the trigger at the farthest pixel and stays open for 10 to 12 ns. A detection
+inside the window discharges a 72 fF MIM storage node, and a precharged bitline carries the stored
 bit to a latch sense amplifier. The window comes from a current-starved delay line whose 6-bit
 current trim is set by a binary search against a reference edge, so the window edge lands within
 ±150 ps of 5.0 ns at every corner.
@@ -34,17 +34,17 @@ and a 1 kOhm series resistance, fired by photon events and quenched when its cur
 
 | Block | File | What it holds |
 |---|---|---|
-| Pixel | cells/kiln_pixel.sp | rhigh quench resistor, hv arming, recharge and clamp devices, hv cascode on vcas, sense inverter and keeper, det latch, hold-off and recharge one-shot with an in-pixel level shifter, 50 fF cap_cmim memory, reset, gate/det stack, select |
+| Pixel | cells/kiln_pixel.sp | rhigh quench resistor, hv arming, recharge and clamp devices, hv cascode on vcas, sense inverter and keeper, det latch, hold-off and recharge one-shot with an in-pixel level shifter, 72 fF cap_cmim memory, reset, gate/det stack, select |
 | Sense amplifier | cells/kiln_sense_amp.sp | bitline precharge, StrongARM latch against vref, hold latch |
-| Gate generator | cells/kiln_gate_gen.sp | iref switch and mirror, 6-bit binary-weighted DAC, a delay line of current-starved ramp stages (clamp release, arming, a two-stage window end and the latch clear, each a starved current discharging a MIM ramp into an inverter), an arming-pulse stage starved from the iref pin, the window latch and a latch that records when the arm driver has turned on, level shifters and hv drivers for arm_hb, off_h and vq, gate driver, vcas replica, forcing of the closed state by pd and rst_n |
+| Gate generator | cells/kiln_gate_gen.sp | iref switch and mirror, 6-bit binary-weighted DAC, a delay line of current-starved ramp stages (clamp release, arming and the latch clear, each a starved current discharging a MIM ramp into an inverter), a window end and an arming-pulse stage starved from the iref pin, so that neither follows the trim, the window latch and a latch that records when the arm driver has turned on, level shifters and hv drivers for arm_hb, off_h and vq, gate driver, vcas replica, forcing of the closed state by pd and rst_n |
 | Replica | cells/kiln_replica.sp | one more pixel front end beyond pixel 7, never fired; its sense inverter, buffered by two inverters onto the return wire, tells the sampler when the far end is armed |
 | Sampler | cells/kiln_sampler.sp | StrongARM latch with a bridged input pair and an SR output latch, clocked by ref through two inverters that match the replica's buffer |
-| Strip | cells/kiln_strip.sp, tools/draw_strip.py | pixels 0 to 3 and the sense amplifier, drawn by a gdstk script (20 x 176.9 um) and simulated as extracted |
+| Strip | cells/kiln_strip.sp, tools/draw_strip.py | pixels 0 to 3 and the sense amplifier, drawn by a gdstk script (20 x 177.5 um) and simulated as extracted |
 | Column | cells/kiln_column.sp | the top level: strip, pixels 4 to 7, gate generator, replica, sampler and the wire loads of the upper column |
 | Power switch | cells/kiln_power_switch.sp | hv PMOS header from vdd to vdd_sw, its level shifter to vddh and gate driver, 5.4 pF cap_cmim decoupling |
 | Control logic | rtl/kiln_control.sv, rtl/kiln_always_on.sv, rtl/kiln_switched.sv | always-on part on vdd (code and cal_err, pd and reset synchroniser, header control, isolation of every switched output) and switched part on vdd_sw (exposure and frame sequencing, read sequencer, trim search with a toggle handshake and time-out, wake-up hold-off, kit clock gate) |
 
-One gate cycle at the farthest pixel (tt): off_h lets the clamp go about 0.6 ns before arming, arm_hb
+One gate cycle at the farthest pixel (tt): off_h lets the clamp go about 0.5 ns before arming, arm_hb
 pulses low for about 1.1 ns and vq rises, and pixel 7's cathode crosses half of vddh 5.05 ns after the
 trigger. gate rises about 0.2 ns later and stays open 12.5 ns. off_h returns about 0.8 ns after gate
 falls and vq 0.3 ns after that. gate opens only once the end of the arming pulse has been sent, after
