@@ -54,8 +54,8 @@ def schedule(seed):
 def deck_lines(events, seed):
     stop = events["stop"]
     # trig and ref come in a burst around each exposure, from the frame reset to one trigger
-    # inside the read, and neither of those two may open a window. A trigger costs the column about 250 Newton
-    # iterations, so the idle stretches go without.
+    # inside the read, and neither of those two may open a window. A trigger costs the column
+    # about 250 Newton iterations, so the idle stretches go without.
     triggers = []
     for frame_at, read_at in zip(events["frame"], events["read"]):
         first = int(-(-frame_at // PERIOD_NS))
