@@ -36,8 +36,8 @@ rframe frame_s frame 200
 vread read 0 0
 vpd pd 0 0
 * trig and ref in two bursts, one through the search and one into the measured window, since
-* a trigger costs the column a few hundred Newton iterations; busy falls at 2.08 us after the
-* search at every corner, sample and phase
+* a trigger costs the column a few hundred Newton iterations; busy fell at 2.08 us after the
+* search in every corner, sample and phase tried
 vtrig_search trig_s trig_measure pulse(0 {vdd} {t_cal} 0.1n 0.1n 5n 50n 33)
 vtrig_measure trig_measure 0 pulse(0 {vdd} {t_frame} 0.1n 0.1n 5n 50n 3)
 rtrig trig_s trig 200
