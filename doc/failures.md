@@ -122,7 +122,7 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Logic outputs late by up to 0.7 ns, and a stop at ff_hot (sample 6).** The one mismatch run that still stopped (column bench, ff_hot sample 6, 'timestep too small' at 827.5 ns with a timestep of 6e-22 s and 1313 iterations on the last point) stopped as the sense amplifier's hit crossed into the co-simulated logic. The co-simulated RTL runs at a 1 ns precision, so Icarus takes an input only once ngspice is a whole nanosecond past it, and hands its outputs back at the time ngspice had reached by then. sae therefore rose 6.67 to 7.12 ns into the clock period with a 0.5 ns largest step and 6.43 to 6.72 ns with 2 ns, against a steady 6.43 ns with a 1 ps precision (column bench, tt, schematic). d_cosim then cuts the analog step to a third of its output delay after each output, which was 3.3 ps. With a 1 ps precision that run went through, but Icarus's shim printed 'time reversal' two or three times a run, which voids a run. We kept the 1 ns precision and gave the RTL a 100 ps output delay, about a kit flop's clock-to-output. The ff_hot sample 6 run then read both patterns with 292 mV of margin, and so did the stopped runs of before (tt sample 1, ss_cold samples 3 and 7). No step may be longer than the 1 ns precision, because the shim reports a step back longer than that. The output lag stays (sae 6.4 to 7.1 ns into the period at tt); it moved the bitline margin by under 1 mV at tt.
 
-**Column run over its CPU budget.** A column run at tt took 5,300 time points and about 18,500 Newton iterations, two minutes on one core. Nearly all of it goes into the kit's MOS models (15.4 s of a 17.9 s stretch went to matrix loads), about 6 ms an iteration for the 580 transistors. A 2 ns largest step saved only 15% of the iterations, the trapezoidal method saved another 16% but turned one decision of the trim search at sf_cold (code 28 in place of 16, gate_delay 4.66 ns), and looser abstol and vntol saved 3%. The iterations are spent on events: each trig and ref pair cost about 250 iterations, each photon about 130 even on a SPAD without excess bias, and each row read about 85 time points. trig and ref now come in a burst from the frame reset to one trigger inside the read, there is one photon in a frame reset and one in a read a pattern, on empty pixels, and the run ends 14 ns after the last dvalid. A column run takes about 13,500 iterations, 80 s at tt with the machine loaded (column bench, schematic with the extracted strip, 2026-12-21). The trim and wake decks take their triggers in the same bursts, through the search and from the frame on, and their frames come 120 ns after the search ends (busy falls at 2.08 us at every corner, sample and phase) in place of 820 ns. 11 trim runs and 4 wake runs with a 1 ns largest step went through without a stop, landing within three codes of before, at gate delays of 4.93 to 5.12 ns.
+**Column run over its CPU budget.** A column run at tt took 5,300 time points and about 18,500 Newton iterations, two minutes on one core. Nearly all of it goes into the kit's MOS models (15.4 s of a 17.9 s stretch went to matrix loads), about 6 ms an iteration for the 580 transistors. A 2 ns largest step saved only 15% of the iterations, the trapezoidal method saved another 16% but turned one decision of the trim search at sf_cold (code 28 in place of 16, gate_delay 4.66 ns), and looser abstol and vntol saved 3%. The iterations are spent on events: each trig and ref pair cost about 250 iterations, each photon about 130 even on a SPAD without excess bias, and each row read about 85 time points. trig and ref now come in a burst from the frame reset to one trigger inside the read, there is one photon in a frame reset and one in a read a pattern, on empty pixels, and the run ends 14 ns after the last dvalid. A column run takes about 13,500 iterations, 80 s at tt with the machine loaded (column bench, schematic with the extracted strip, 2026-12-21). The trim and wake decks take their triggers in the same bursts, through the search and from the frame on, and their frames come 120 ns after the search ends (busy fell at 2.08 us in every corner, sample and phase tried) in place of 820 ns. 11 trim runs and 4 wake runs with a 1 ns largest step went through without a stop, landing within three codes of before, at gate delays of 4.93 to 5.12 ns.
 
 **Window edges off by up to 0.12 ns with a 1 ns step.** With a 1 ns largest step, the wake bench at sf_cold put one window after the wake-up 0.12 ns earlier than its neighbours (4.81 ns against 4.93), so the wake-up time jumped from 647 to 847 ns. The same windows, at one code, measured 4.966, 4.904, 4.905, 4.913 and 4.905 ns with a 0.25 ns step, within 40 ps of those with 0.5 ns, and within 17 ps with 1 ns and chgtol=1e-15. The ramps' inverters sit on nodes of a few fF, so the default charge tolerance leaves the truncation error of a stage near 1% of its current, and the largest step decides the error. A tighter chgtol for every bench made a column run 58% longer, so the trim and wake decks step at most 0.5 ns, which is the accuracy of the gate_delay and wake_up figures (about 40 ps), and the column deck, whose bits and margins moved by under 1 mV at 1 ns, steps at most 0.5 ns as well, because 3 of 21 corner and mismatch runs of its 1 ns version stopped with 'timestep too small' (ff_hot at 1.198 us, ss_cold sample 8 and sf_cold sample 3 at 1.003 us, 3 ns after a trigger), and all three ran through at 0.5 ns. At 0.5 ns a column run takes about 15,000 Newton iterations. With the machine loaded, a trim run now takes about 160 s and a wake run about 245 s, against about 350 and 560 s before.
 
