@@ -106,10 +106,19 @@ crossings: setup all layout
 	        --out build/crossings/$$corner || exit 1; \
 	done
 
-# sign-off of every configuration, then the Python tests; the open items are printed either way
+# sign-off of every configuration, then the Python tests; the open items are printed either way.
+# The configurations run side by side, each into its own log, printed once both are done, so the
+# strip's short run fills cores that the column's last benches leave idle.
 test: setup all
-	@status=0; \
-	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; mkdir -p build/test; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    log=build/test/$$(basename $$config .toml); rm -f $$log.log $$log.status; \
+	    { signoff run $$config > $$log.log 2>&1; echo $$? > $$log.status; } & \
+	done; wait; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    log=build/test/$$(basename $$config .toml); cat $$log.log; \
+	    [ "$$(cat $$log.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	python3 -m pytest -q tests || status=1; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	exit $$status

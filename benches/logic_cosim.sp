@@ -20,10 +20,10 @@ xcore d_clk rst_n cal read frame pd ref samp hit win code0 code1 code2 code3 cod
 * XSPICE bridges default to 1 ns of delay; these are set near a gate's own
 .model kiln_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model kiln_logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-* The RTL's outputs follow its inputs by 1 ns, no less than any deck's largest step. d_cosim
-* cuts a step back to an output that came more than this delay before the step's end, and
-* with 10 ps and 100 ps such cuts stopped column runs with a 1e-21 s timestep.
-.model kiln_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kiln_control.vvp"] delay=1n
+* The RTL answers 100 ps after its inputs, about a kit flop's clock-to-output. d_cosim cuts
+* a step back to 33 ps after an output that came more than this delay before the step's end;
+* with 10 ps such a cut stopped a column run with a 1e-21 s timestep.
+.model kiln_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/kiln_control.vvp"] delay=100p
 
 * input pins, each loaded like a cell input
 ain [rst_n cal read frame pd ref samp hit win]

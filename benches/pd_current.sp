@@ -27,6 +27,8 @@ vddb vddb 0 {vdd}
 xiref iref vdd vddb iref_source
 vvref vref_s 0 {0.7*vdd}
 rvref vref_s vref 1k
+* vref's wire, as in the column bench; without it the run at ff_hot stopped 9 ns after the wake
+xw_vref vref 0 cparasitic c=20f
 
 * ports through 200 Ohm; the host's clock is gated by a kit AND
 vclkf clkf_s 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)

@@ -140,11 +140,11 @@ def test_without_signoff_the_bench_fails(monkeypatch):
 
 
 def test_logic_time_skips_the_cut_stretch():
-    assert bench.logic_time(500e-9) == pytest.approx(0)
-    assert bench.logic_time(750e-9) == pytest.approx(250e-9)
-    assert bench.logic_time(1350e-9) == pytest.approx(250e-9)
-    assert bench.logic_time(1650e-9) == pytest.approx(550e-9)
-    for moment in (400e-9, 1000e-9):
+    assert bench.logic_time(640e-9) == pytest.approx(0)
+    assert bench.logic_time(750e-9) == pytest.approx(110e-9)
+    assert bench.logic_time(1350e-9) == pytest.approx(110e-9)
+    assert bench.logic_time(1650e-9) == pytest.approx(410e-9)
+    for moment in (600e-9, 1000e-9):
         with pytest.raises(bench.BenchError):
             bench.logic_time(moment)
 
@@ -159,8 +159,8 @@ def test_cut_waveform_keeps_both_stretches_in_order():
     time = [t * 1e-9 for t in range(0, 1700, 50)]
     values = list(range(len(time)))
     kept_time, kept_values = bench.cut_waveform(time, values)
-    assert kept_time == pytest.approx([t * 1e-9 for t in (0, 50, 100, 150, 200, 250, 300, 350, 400, 450, 500, 550)])
-    assert kept_values == [10, 11, 12, 13, 14, 27, 28, 29, 30, 31, 32, 33]
+    assert kept_time == pytest.approx([t * 1e-9 for t in (10, 60, 110, 160, 210, 260, 310, 360, 410)])
+    assert kept_values == [13, 14, 27, 28, 29, 30, 31, 32, 33]
 
 
 def test_composed_charge_counts_the_idle_stretch_seven_times():

@@ -31,18 +31,18 @@ CLOCK_DELAY_NS = 1.3
 REPLAYED = ("win", "hit", "samp")
 
 # The logic's netlists cost about 0.6 s of one core a nanosecond at tt, so the logic deck skips
-# what repeats. It starts at LOGIC_START in the state the wake-up leaves (idle, awake), set by .ic,
-# and leaves out CUT_FROM to CUT_TO of steady exposure, which is six repeats of the 100 ns
-# from IDLE_FROM to CUT_FROM (two trigger periods) that it does simulate.
-LOGIC_START = 500e-9
+# what repeats. It starts at LOGIC_START in exposure, set by .ic, which the column deck's frame
+# at 540 ns has reached by then, and leaves out CUT_FROM to CUT_TO of steady exposure, which is
+# six repeats of the 100 ns from IDLE_FROM to CUT_FROM (two trigger periods) that it does simulate.
+LOGIC_START = 640e-9
 IDLE_FROM = 650e-9
 CUT_FROM = 750e-9
 CUT_TO = 1350e-9
 IDLE_REPEATS = round((CUT_TO - CUT_FROM) / (CUT_FROM - IDLE_FROM))
 
-# flop states after the wake-up: every flop clear except the last exit step, the idle job and the
+# flop states in exposure: every flop clear except the last exit step, the exposing job and the
 # request gate
-AWAKE_STATE = {"xao": {"step3": 1}, "xsw": {"job1": 1, "accepting": 1}}
+EXPOSE_STATE = {"xao": {"step3": 1}, "xsw": {"job1": 1, "job2": 1, "accepting": 1}}
 FLOP_CELLS = {"sg13g2_dfrbpq_1"}
 
 # the column's inputs and their wires, as each logic output sees them
@@ -319,7 +319,8 @@ quit
 
 def logic_stimulus(vdd):
     """The port sources of stimulus(), on the logic deck's time axis."""
-    frames = [(logic_time(a * 1e-9) * 1e9, logic_time(b * 1e-9) * 1e9) for a, b in FRAMES]
+    frames = [(logic_time(a * 1e-9) * 1e9, logic_time(b * 1e-9) * 1e9) for a, b in FRAMES
+              if a * 1e-9 >= LOGIC_START]
     reads = [(logic_time(a * 1e-9) * 1e9, logic_time(b * 1e-9) * 1e9) for a, b in READS]
     ref_delay = (55e-9 - LOGIC_START) % 50e-9
     return f"""vrst rst_s 0 {vdd}
@@ -377,7 +378,7 @@ xsw clk sw_rst_n cal read frame ref samp hit win search t0 t1 t2 t3 t4 t5 load e
 xl_sleep sleep 0 cparasitic c=20f
 {loads}
 
-* the state the wake-up leaves: idle, awake, nothing pending
+* exposure: the exposing job, awake, nothing pending
 {states}
 
 .control
@@ -423,7 +424,7 @@ def main():
             replay[name] = replay_pwl(time, values, vdd / 2, vdd)
 
         states = "\n".join(flop_states((root / "build/logic" / f"kiln_logic_{part}.sp").read_text(),
-                                       f"x{part}", AWAKE_STATE[f"x{part}"], vdd)
+                                       f"x{part}", EXPOSE_STATE[f"x{part}"], vdd)
                            for part in ("ao", "sw"))
         logic_log = run_deck(directory, "power_logic", logic_deck(header, root, vdd, replay, states))
         names = [f"q_{part}_{source}" for part in ("idle", "tail") for source in ("always", "switched")]

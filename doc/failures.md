@@ -120,11 +120,15 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Timestep too small a few ns after a trigger.** With a 2 ns largest step, trim runs stopped with "timestep too small" at sf_cold (1.30 us), ff_hot (1.50 us, node vref) and ss at 105 C (1.55 us, node xiref.bias), each 2 to 3 ns after a trigger edge, and a rerun of the same deck stopped at the same time. Without xtrtol=7 the sf_cold and ff_hot decks got further but still stopped (2.05 us and 3.01 us), at about twice the CPU time. With the largest step at 0.5 ns both ran through in about 210 s, and so did every corner, sample and phase of the trim bench. The cause is not proven; the stops come where a long step has to be cut back onto a source corner or an event of the co-simulated logic. The trim deck now steps at most 0.5 ns. The wake deck at ss_cold still stopped at 0.5 ns (4.10 us, node xiref.bias) and ran through at 0.25 ns, which it now uses. This also settles the earlier notes on the stopping mismatch samples, the slow fs_hot run and the wake run at sf_cold.
 
-**Logic outputs late by up to 0.7 ns, and a stop at ff_hot (sample 6).** The one mismatch run that still stopped (column bench, ff_hot sample 6, 'timestep too small' at 827.5 ns with a timestep of 6e-22 s and 1313 iterations on the last point) stopped as the sense amplifier's hit crossed into the co-simulated logic. The co-simulated RTL runs at a 1 ns precision, so Icarus takes an input only once ngspice is a whole nanosecond past it, and hands its outputs back at the time ngspice had reached by then. sae therefore rose 6.67 to 7.12 ns into the clock period with a 0.5 ns largest step and 6.43 to 6.72 ns with 2 ns, against a steady 6.43 ns with a 1 ps precision (column bench, tt, schematic). d_cosim then cuts the analog step to a third of its output delay after each output, which was 3.3 ps. With a 1 ps precision that run went through, but Icarus's shim printed 'time reversal' two or three times a run, which voids a run. We kept the 1 ns precision and gave the RTL a 100 ps output delay. The ff_hot sample 6 run then read both patterns with 292 mV of margin, and so did the stopped runs of before (tt sample 1, ss_cold samples 3 and 7), but the next clean-clone run stopped the same way at fs_hot sample 2, 665.8 ns into the run as the window closed. d_cosim cuts a step back to an output whose time lies more than its delay before the step's end, and these cuts, 33 ps after an output, are where the runs stopped. The RTL's outputs now follow by 1 ns, no less than any co-simulated deck's largest step, so no cut is ever needed. fs_hot sample 2 then read both patterns with 415 mV of margin, and the trim search at tt kept code 16 (5.033 ns against 5.042 ns with 100 ps). sae now rises 1.3 to 1.8 ns after the clock's falling edge, which moves rsel and sae alike. No step may be longer than the 1 ns precision, because the shim reports a step back longer than that. The output lag stays (sae 6.4 to 7.1 ns into the period at tt); it moved the bitline margin by under 1 mV at tt.
+**Logic outputs late by up to 0.7 ns, and a stop at ff_hot (sample 6).** The one mismatch run that still stopped (column bench, ff_hot sample 6, 'timestep too small' at 827.5 ns with a timestep of 6e-22 s and 1313 iterations on the last point) stopped as the sense amplifier's hit crossed into the co-simulated logic. The co-simulated RTL runs at a 1 ns precision, so Icarus takes an input only once ngspice is a whole nanosecond past it, and hands its outputs back at the time ngspice had reached by then. sae therefore rose 6.67 to 7.12 ns into the clock period with a 0.5 ns largest step and 6.43 to 6.72 ns with 2 ns, against a steady 6.43 ns with a 1 ps precision (column bench, tt, schematic). d_cosim then cuts the analog step to a third of its output delay after each output, which was 3.3 ps. With a 1 ps precision that run went through, but Icarus's shim printed 'time reversal' two or three times a run, which voids a run. We kept the 1 ns precision and gave the RTL a 100 ps output delay. The ff_hot sample 6 run then read both patterns with 292 mV of margin, and so did the stopped runs of before (tt sample 1, ss_cold samples 3 and 7), but the next clean-clone run stopped the same way at fs_hot sample 2, 665.8 ns into the run as the window closed. d_cosim cuts a step back to an output whose time lies more than its delay before the step's end, and these cuts, 33 ps after an output, are where the runs stopped. With a 1 ns output delay, no less than any co-simulated deck's largest step, no cut is ever needed, and fs_hot sample 2 read both patterns with 415 mV of margin, but the trim bench at ff_hot then opened a window with no trigger, 4.8 ns after en rose at the end of the frame reset (2298 ns), and measured a gate delay of -2.2 ns (schematic). That window is not explained yet (open), so the RTL keeps the 100 ps delay, and the fs_hot sample 2 run stays listed in signoff/pending. No step may be longer than the 1 ns precision, because the shim reports a step back longer than that. The output lag stays (sae 6.4 to 7.1 ns into the period at tt); it moved the bitline margin by under 1 mV at tt.
 
 **Column run over its CPU budget.** A column run at tt took 5,300 time points and about 18,500 Newton iterations, two minutes on one core. Nearly all of it goes into the kit's MOS models (15.4 s of a 17.9 s stretch went to matrix loads), about 6 ms an iteration for the 580 transistors. A 2 ns largest step saved only 15% of the iterations, the trapezoidal method saved another 16% but turned one decision of the trim search at sf_cold (code 28 in place of 16, gate_delay 4.66 ns), and looser abstol and vntol saved 3%. The iterations are spent on events: each trig and ref pair cost about 250 iterations, each photon about 130 even on a SPAD without excess bias, and each row read about 85 time points. trig and ref now come in a burst from the frame reset to one trigger inside the read, there is one photon in a frame reset and one in a read a pattern, on empty pixels, and the run ends 14 ns after the last dvalid. A column run takes about 13,500 iterations, 80 s at tt with the machine loaded (column bench, schematic with the extracted strip, 2026-12-21). The trim and wake decks take their triggers in the same bursts, through the search and from the frame on, and their frames come 120 ns after the search ends (busy fell at 2.08 us in every corner, sample and phase tried) in place of 820 ns. 11 trim runs and 4 wake runs with a 1 ns largest step went through without a stop, landing within three codes of before, at gate delays of 4.93 to 5.12 ns.
 
 **Window edges off by up to 0.12 ns with a 1 ns step.** With a 1 ns largest step, the wake bench at sf_cold put one window after the wake-up 0.12 ns earlier than its neighbours (4.81 ns against 4.93), so the wake-up time jumped from 647 to 847 ns. The same windows, at one code, measured 4.966, 4.904, 4.905, 4.913 and 4.905 ns with a 0.25 ns step, within 40 ps of those with 0.5 ns, and within 17 ps with 1 ns and chgtol=1e-15. The ramps' inverters sit on nodes of a few fF, so the default charge tolerance leaves the truncation error of a stage near 1% of its current, and the largest step decides the error. A tighter chgtol for every bench made a column run 58% longer, so the trim and wake decks step at most 0.5 ns, which is the accuracy of the gate_delay and wake_up figures (about 40 ps), and the column deck, whose bits and margins moved by under 1 mV at 1 ns, steps at most 0.5 ns as well, because 3 of 21 corner and mismatch runs of its 1 ns version stopped with 'timestep too small' (ff_hot at 1.198 us, ss_cold sample 8 and sf_cold sample 3 at 1.003 us, 3 ns after a trigger), and all three ran through at 0.5 ns. At 0.5 ns a column run takes about 15,000 Newton iterations. With the machine loaded, a trim run now takes about 160 s and a wake run about 245 s, against about 350 and 560 s before.
+
+**Power-down run stopped after the wake at ff_hot.** With the gate generator whose window end is starved from the iref pin, the pd_current bench (ff_hot, schematic) stopped with 'timestep too small' at 519 ns, 9 ns after pd fell, at node vref, which the deck drove through 1 kOhm with no capacitance. A largest step of 0.25 ns carried it through, at twice the time. vref now carries the 20 fF wire that the column bench gives it, and the run goes through with the 0.5 ns step.
+
+**Power bench the last job of CI.** The clean-clone run of 2026-12-21 took 31.5 minutes, and for its last 200 s only the power bench ran: its logic deck (both logic netlists, about 1 s of a loaded core a nanosecond) took 600 s after the column deck's 205 s. The logic deck used to start at 500 ns, in the state the wake-up leaves, and spent 140 ns on the frame before the measured microsecond. It now starts at 640 ns in exposure (.ic on the job and request flops), which the column deck's logic has reached by then, and takes about 400 s; the logic's share moved from 35.64 to 35.61 uW (power bench, tt, schematic). make test also runs the strip's configuration beside the column's.
 
 ## Strip layout
 
