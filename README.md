@@ -45,13 +45,13 @@ and a 1 kOhm series resistance, fired by photon events and quenched when its cur
 | Control logic | rtl/kiln_control.sv, rtl/kiln_always_on.sv, rtl/kiln_switched.sv | always-on part on vdd (code and cal_err, pd and reset synchroniser, header control, isolation of every switched output) and switched part on vdd_sw (exposure and frame sequencing, read sequencer, trim search with a toggle handshake and time-out, wake-up hold-off, kit clock gate) |
 
 One gate cycle at the farthest pixel (tt): off_h lets the clamp go about 0.5 ns before arming, arm_hb
-pulses low for about 1.1 ns and vq rises, and pixel 7's cathode crosses half of vddh 5.05 ns after the
-trigger. gate rises about 0.2 ns later and stays open 12.5 ns. off_h returns about 0.8 ns after gate
+pulses low for about 1.1 ns and vq rises, and pixel 7's cathode crosses half of vddh 5.04 ns after the
+trigger. gate rises about 0.2 ns later and stays open 10.9 ns. off_h returns about 0.8 ns after gate
 falls and vq 0.3 ns after that. gate opens only once the end of the arming pulse has been sent, after
 the arm driver was seen to turn on, and with vq up, so it always follows arming. No photon outside
 the window can be stored, because the SPAD has no excess bias until it is armed. The sub-ns intervals
-are from the gate_gen bench at code 32, the 5.05 ns and 12.5 ns from the trim bench, both at tt on the
-schematic.
+are from the gate_gen bench at code 32, the 5.04 ns and 10.9 ns from the trim bench at code 16, both at
+tt on the schematic.
 
 The trim loop is closed through a replica front end at the far end of the column. The sampler's data
 input is the replica's buffered inverter and its clock is ref through a matching buffer, a reference
@@ -85,27 +85,27 @@ host starts exposure again with frame.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `make test` (the test command of CI) on
-2026-12-21, measured by the project's benches through `signoff run` with the circuits of this commit.
-Pixels 0 to 3 and the sense amplifier are the extracted strip (Magic, capacitance only) wherever a
-bench holds the column or the strip, and every other block is its schematic with junction areas and
-estimated wire loads, so "schematic" below means the schematic with the extracted strip. The worst
-value over the corners and samples a row names is given, with where it occurred.
+Every figure below comes from one clean-clone run of `make test` (the test command of CI, empty HOME)
+on 2026-12-21 at commit 83c42ae, measured by the project's benches through `signoff run`. Pixels 0 to
+3 and the sense amplifier are the extracted strip (Magic, capacitance only) wherever a bench holds the
+column or the strip, and every other block is its schematic with junction areas and estimated wire
+loads, so "schematic" below means the schematic with the extracted strip. The worst value over the
+corners and samples a row names is given, with where it occurred.
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
 | function_tt: two eight-row patterns captured and read, typical | 0 bits | 0 bits | tt | schematic | column |
 | function: the same at every corner | 0 bits | 0 bits | all five corners | schematic | column |
-| patterns: every corner under mismatch | 0 bits | 0 bits in 39 runs; ff_hot sample 6 stops with 'timestep too small' (not measured, open) | 8 samples at each corner | schematic | column |
-| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.922 to 5.079 ns | sf_cold, ff_hot | schematic | trim |
-| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 5.032 to 5.067 ns | tt, 8 samples | schematic | trim |
-| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 647.2 ns | ff_hot | schematic | wake |
-| gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 17.5 ps | tt sample 1 | schematic | gate_line |
-| dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 5.51 ns | ss_cold | extracted strip | dead_time |
-| dead_time_stretch | at most 10 ns | 5.51 ns | ss_cold | extracted strip | dead_time |
+| patterns: every corner under mismatch | 0 bits | 0 bits in 39 of 40 runs; fs_hot sample 2 stops with 'timestep too small' (not measured, listed in signoff/pending) | 8 samples at each corner | schematic | column |
+| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.910 to 5.139 ns | ss_cold, ff_hot | schematic | trim |
+| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 4.982 to 5.066 ns | tt, 8 samples | schematic | trim |
+| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 697.1 ns | ff_hot (647.0 to 647.2 ns elsewhere) | schematic | wake |
+| gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 17.1 ps | tt sample 6 | schematic | gate_line |
+| dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 5.52 ns | ss_cold | extracted strip | dead_time |
+| dead_time_stretch | at most 10 ns | 5.52 ns | ss_cold | extracted strip | dead_time |
 | retention: hit and empty read right after 10 us of gating | 0 bits | 0 bits | ff_hot | extracted strip | retention |
-| power_down: vdd and vddh in power-down | at most 2 uA | 1.254 uA | ff_hot | schematic | pd_current |
-| active_power: 20 MHz gates, 1 Mcps a pixel, a read a microsecond | at most 200 uW | 198.7 uW | tt | schematic | power |
+| power_down: vdd and vddh in power-down | at most 2 uA | 1.256 uA | ff_hot | schematic | pd_current |
+| active_power: 20 MHz gates, 1 Mcps a pixel, a read a microsecond | at most 200 uW | 195.8 uW | tt | schematic | power |
 | logic_bench: self-checking RTL bench | 0 failures | 0 | RTL | RTL | logic_bench |
 | logic_reset: no unknown output after reset | 0 outputs | 0 | RTL | RTL | logic_reset |
 | rate_recovery, model_agreement | 3% | not built (model) | | | |
@@ -115,17 +115,18 @@ The project adds rows of its own, from the design review and from the crossings 
 
 | Row | Limit | Figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| gate_delay_phases: the search with trig 2.5, 5.0 and 7.5 ns off the clock | 4.85 to 5.15 ns | 5.051 ns, code 14 as at phase 0 | tt | schematic | trim |
-| gate_delay_ss_hot: ss, 1.08 V, 3.0 V, 105 C | 4.85 to 5.15 ns | 4.976 ns, code 54 | ss_cold at 105 C | schematic | trim |
-| early_photons: photons 5.2, 5.45 and 5.6 ns after trig | 0 lost | 0 | every corner and ss at 105 C | schematic | trim |
-| retention_margin: bitline against vref after 10 us of gating | at least 200 mV | 341 mV | ss_cold | extracted strip | retention |
+| gate_delay_phases: the search with trig 2.5, 5.0 and 7.5 ns off the clock | 4.85 to 5.15 ns | 5.008 to 5.042 ns, code 16 as at phase 0 | tt | schematic | trim |
+| gate_delay_ss_hot: ss, 1.08 V, 3.0 V, 105 C | 4.85 to 5.15 ns | 4.958 ns, code 46 | ss_cold at 105 C | schematic | trim |
+| gate_delay_ff_cold: ff, 1.32 V, 3.6 V, -40 C | 4.85 to 5.15 ns | 5.047 ns, code 5 | ff_hot at -40 C | schematic | trim |
+| early_photons: photons 5.2, 5.45 and 5.6 ns after trig | 0 lost | 0 | every corner and both extra points | schematic | trim |
+| retention_margin: bitline against vref after 10 us of gating | at least 200 mV | 343 mV | ss_cold | extracted strip | retention |
 | dead_time_ss_hot: ss, 1.08 V, 3.0 V, 105 C | at most 15 ns | 7.17 ns | ss_cold at 105 C | extracted strip | dead_time |
 | power_switch_settling: reset count less vdd_sw's settling | at least 0 ns | 24.4 ns | ss_cold | schematic | power_switch |
 | power_switch_state: code and cal_err bits changed by exit and entry | 0 bits | 0 | ss_cold, ff_hot | schematic | power_switch |
 
 The strip's own configuration (signoff/strip.toml) ends SIGNOFF PASS in the same run: zero DRC errors
 in the kit's deck (density and antenna rules not run), an LVS match of 162 devices and 22 ports, and
-the dead-time row met on the extracted strip alone at every corner (3.85 to 5.51 ns). Both planted
+the dead-time row met on the extracted strip alone at every corner (3.85 to 5.52 ns). Both planted
 faults of the column (long_hold_off, search_polarity) and the layout fault of the strip
 (gate_contact_spacing) are caught.
 
@@ -133,27 +134,32 @@ Other printed figures from the same run:
 
 | Figure | Value | Where | Bench |
 |---|---|---|---|
-| Searched code (distance from 0 and 63) | 6 (ff_hot), 14 (tt), 16 (sf_cold), 23 (fs_hot), 38 (ss_cold), 54 (ss at 105 C), 11 to 17 (tt samples) | | trim |
-| Window width after the search | 10.6 ns (ss_cold) to 13.8 ns (ff_hot), 12.5 ns at tt | | trim |
-| Lead of arming over gate, worst pixel | 95 ps (fs_hot) to 436 ps (ss_cold) | | trim |
-| Worst bitline margin against vref in the column | 209 mV (ss_cold), 136 mV (ss_cold sample), 157 mV (sf_cold sample) | | column |
-| Stored hit's rise after 10 us | 81 mV | ff_hot | retention |
+| Searched code (distance from 0 and 63) | 5 (ff at -40 C), 8 (ff_hot), 16 (tt), 17 (sf_cold), 21 (fs_hot), 36 (ss_cold), 46 (ss at 105 C), 13 to 19 (tt samples) | | trim |
+| One LSB at the searched code | 84 to 85 ps at the fast corners, 52 to 58 ps at tt, sf_cold and fs_hot, 21 to 31 ps at the slow corners | | gate_gen at the code and the next, schematic, signoff sim |
+| Window width after the search | 10.2 ns (sf_cold) to 11.9 ns (fs_hot), 10.9 ns at tt | | trim |
+| Lead of arming over gate, worst pixel | 99 ps (fs_hot) to 442 ps (ss_cold) | | trim |
+| Worst bitline margin against vref in the column | 333 mV (sf_cold sample 7), 336 mV (ss_cold sample 1), 378 mV (tt) | | column |
+| Stored hit's rise after 10 us | 74 mV | ff_hot | retention |
 | Always-on logic's share of power-down current | 0.84 uA | ff_hot | pd_current |
 | Logic's share of active power | 35.6 uW, of which the always-on part 4.8 uW | tt | power |
-| Sampler offset at the replica's sense output | 1.7 ps (tt), 31.5 ps (ss_cold), -8.6 ps (ff_hot) | | sampler |
-| Sampler resolution, data 1 ps from balance | 536 ps (tt), 1202 ps (ss_cold), 352 ps (ff_hot) | | sampler |
-| Time points of each search trial | 870 to 1030 | every corner | trim |
+| Time points of the longest search trial | 935 to 1004 | every corner, sample and phase | trim |
 
-The sampler, gate_gen and sense_amp figures are from their block benches on the schematic, run by
-`signoff sim` on 2026-12-21 (they carry no row). The crossings of the specification's ranges, with
+The sampler, gate_gen and sense_amp figures come from their block benches on the schematic, run by
+`signoff sim` on 2026-12-21 (they carry no row): the sampler's decision lies -15.7 ps (tt), -0.6 ps
+(ss_cold) and -18.7 ps (ff_hot) from the replica's edge, and it resolves an edge 1 ps from balance in
+517 ps (tt), 1163 ps (ss_cold) and 341 ps (ff_hot). The crossings of the specification's ranges, with
 their figures, are in doc/crossings.md.
 
-The whole `make test` from a clean clone with an empty HOME took 44 minutes on 8 cores (with
-the crossings running on the same machine; an earlier clean-clone run alone, with a 2 ns column step,
-took 30 minutes), against
-the 30 minutes that CI aims at. One column run takes about two minutes on one core at tt, against a
-budget of 90 s, and every trim and wake run finishes within 10 minutes of one core when run alone.
-The misses against budgets are listed in signoff/pending.
+The column, trim, wake and power benches co-simulate the RTL in Icarus through d_cosim, at a 1 ns
+precision with the outputs 100 ps after their inputs, and their decks step at most 0.5 ns (1 ns in
+the power bench's column deck), which puts the window edges within about 40 ps of those at 0.25 ns.
+Why each of these holds is in doc/failures.md.
+
+The whole `make test` from a clean clone with an empty HOME took 29 minutes on 8 cores (28 m 58 s,
+within the 30 minutes that CI aims at). In that run a column run took 120 s on average and 145 s at
+most, a trim run at most 245 s, a wake run at most 341 s and the power bench 579 s, all with the
+machine loaded. Alone on one core, a column run at tt takes 101 s, over its budget of 90 s; that
+miss and the trim's LSB at the fast corners are listed in signoff/pending.
 
 ## Running it
 

@@ -124,11 +124,11 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Column run over its CPU budget.** A column run at tt took 5,300 time points and about 18,500 Newton iterations, two minutes on one core. Nearly all of it goes into the kit's MOS models (15.4 s of a 17.9 s stretch went to matrix loads), about 6 ms an iteration for the 580 transistors. A 2 ns largest step saved only 15% of the iterations, the trapezoidal method saved another 16% but turned one decision of the trim search at sf_cold (code 28 in place of 16, gate_delay 4.66 ns), and looser abstol and vntol saved 3%. The iterations are spent on events: each trig and ref pair cost about 250 iterations, each photon about 130 even on a SPAD without excess bias, and each row read about 85 time points. trig and ref now come in a burst from the frame reset to one trigger inside the read, there is one photon in a frame reset and one in a read a pattern, on empty pixels, and the run ends 14 ns after the last dvalid. A column run takes about 13,500 iterations, 80 s at tt with the machine loaded (column bench, schematic with the extracted strip, 2026-12-21). The trim and wake decks take their triggers in the same bursts, through the search and from the frame on, and their frames come 120 ns after the search ends (busy fell at 2.08 us in every corner, sample and phase tried) in place of 820 ns. 11 trim runs and 4 wake runs with a 1 ns largest step went through without a stop, landing within three codes of before, at gate delays of 4.93 to 5.12 ns.
 
-**Window edges off by up to 0.12 ns with a 1 ns step.** With a 1 ns largest step, the wake bench at sf_cold put one window after the wake-up 0.12 ns earlier than its neighbours (4.81 ns against 4.93), so the wake-up time jumped from 647 to 847 ns. The same windows, at one code, measured 4.966, 4.904, 4.905, 4.913 and 4.905 ns with a 0.25 ns step, within 40 ps of those with 0.5 ns, and within 17 ps with 1 ns and chgtol=1e-15. The ramps' inverters sit on nodes of a few fF, so the default charge tolerance leaves the truncation error of a stage near 1% of its current, and the largest step decides the error. A tighter chgtol for every bench made a column run 58% longer, so the trim and wake decks step at most 0.5 ns, which is the accuracy of the gate_delay and wake_up figures (about 40 ps), and the column deck, whose bits and margins moved by under 1 mV at 1 ns, steps at most 0.5 ns as well, because 3 of 21 corner and mismatch runs of its 1 ns version stopped with 'timestep too small' (ff_hot at 1.198 us, ss_cold sample 8 and sf_cold sample 3 at 1.003 us, 3 ns after a trigger), and all three ran through at 0.5 ns. At 0.5 ns a column run takes about 15,000 Newton iterations. With the machine loaded, a trim run now takes about 160 s and a wake run about 245 s, against about 350 and 560 s before.
+**Window edges off by up to 0.12 ns with a 1 ns step.** With a 1 ns largest step, the wake bench at sf_cold put one window after the wake-up 0.12 ns earlier than its neighbours (4.81 ns against 4.93), so the wake-up time jumped from 647 to 847 ns. The same windows, at one code, measured 4.966, 4.904, 4.905, 4.913 and 4.905 ns with a 0.25 ns step, within 40 ps of those with 0.5 ns, and within 17 ps with 1 ns and chgtol=1e-15. The ramps' inverters sit on nodes of a few fF, so the default charge tolerance leaves the truncation error of a stage near 1% of its current, and the largest step decides the error. A tighter chgtol for every bench made a column run 58% longer, so the trim and wake decks step at most 0.5 ns, which is the accuracy of the gate_delay and wake_up figures (about 40 ps), and the column deck, whose bits and margins moved by under 1 mV at 1 ns, steps at most 0.5 ns as well, because 3 of 21 corner and mismatch runs of its 1 ns version stopped with 'timestep too small' (ff_hot at 1.198 us, ss_cold sample 8 and sf_cold sample 3 at 1.003 us, 3 ns after a trigger), and all three ran through at 0.5 ns. At 0.5 ns a column run takes about 15,000 Newton iterations, 101 s alone on one core at tt with the new pixel and gate generator, so the column's CPU stays over its 90 s budget (open). With the machine loaded, a trim run now takes about 160 s and a wake run about 245 s, against about 350 and 560 s before.
 
 **Power-down run stopped after the wake at ff_hot.** With the gate generator whose window end is starved from the iref pin, the pd_current bench (ff_hot, schematic) stopped with 'timestep too small' at 519 ns, 9 ns after pd fell, at node vref, which the deck drove through 1 kOhm with no capacitance. A largest step of 0.25 ns carried it through, at twice the time. vref now carries the 20 fF wire that the column bench gives it, and the run goes through with the 0.5 ns step.
 
-**Power bench the last job of CI.** The clean-clone run of 2026-12-21 took 31.5 minutes, and for its last 200 s only the power bench ran: its logic deck (both logic netlists, about 1 s of a loaded core a nanosecond) took 600 s after the column deck's 205 s. The logic deck used to start at 500 ns, in the state the wake-up leaves, and spent 140 ns on the frame before the measured microsecond. It now starts at 640 ns in exposure (.ic on the job and request flops), which the column deck's logic has reached by then, and takes about 400 s; the logic's share moved from 35.64 to 35.61 uW (power bench, tt, schematic). make test also runs the strip's configuration beside the column's.
+**Power bench the last job of CI.** The clean-clone run of 2026-12-21 took 31.5 minutes, and for its last 200 s only the power bench ran: its logic deck (both logic netlists, about 1 s of a loaded core a nanosecond) took 600 s after the column deck's 205 s. The logic deck used to start at 500 ns, in the state the wake-up leaves, and spent 140 ns on the frame before the measured microsecond. It now starts at 640 ns in exposure (.ic on the job and request flops), which the column deck's logic has reached by then, and takes about 400 s; the logic's share moved from 35.64 to 35.61 uW (power bench, tt, schematic). make test also runs the strip's configuration beside the column's. The next clean-clone run took 29 minutes (28 m 58 s, commit 83c42ae), with the power bench at 579 s.
 
 ## Strip layout
 
