@@ -140,3 +140,31 @@ strip-plot: tools/draw_strip.py
 
 # the column and the sign-off simulate the extracted strip
 column test: layout
+
+# datasheet figures, outside CI: the window edge's jitter estimate at every corner, the sense
+# amplifier's untrimmed offset under mismatch, and the plots drawn from the last sign-off run
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+OFFSET_CORNERS := tt ss_cold ff_hot
+PLOT_ENV := build/plotenv
+
+.PHONY: jitter offset plots
+
+jitter: setup all
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/kiln_gate.toml jitter --corner $$corner --samples 0 \
+	        --out build/jitter/$$corner -j 1 || exit 1; \
+	done
+
+offset: setup all layout
+	@for corner in $(OFFSET_CORNERS); do \
+	    signoff sim signoff/kiln_gate.toml sense_amp --corner $$corner --samples 30 \
+	        --out build/offset/$$corner || exit 1; \
+	done
+
+# matplotlib serves the plots alone, so it lives in a virtual environment of its own
+$(PLOT_ENV)/bin/python:
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install -q matplotlib
+
+plots: $(PLOT_ENV)/bin/python
+	$(PLOT_ENV)/bin/python tools/plots.py --run build/signoff/kiln_gate --out doc

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""The datasheet's plots, drawn from the benches' outputs of one signoff run (make plots)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveform import column, crossings, read_table  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+SIZE = (6.0, 3.6)
+DPI = 110
+
+
+def bitline_plot(run, out):
+    """The bitline and vref through the first read of the typical column run."""
+    table = read_table(run / "spec/column/tt/column.txt")
+    time = [moment * 1e9 for moment in column(table, "time")]
+    vdd = max(column(table, "vref")) / 0.7
+    senses = [moment * 1e9 for moment in crossings(column(table, "time"), column(table, "sae"), vdd / 2)]
+    if len(senses) < 8:
+        raise SystemExit(f"{run}: fewer than 8 sense pulses in the typical column run")
+    start, stop = senses[0] - 25, senses[7] + 10
+    keep = [index for index, moment in enumerate(time) if start <= moment <= stop]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot([time[i] for i in keep], [column(table, "bl")[i] for i in keep], label="bitline")
+    axes.plot([time[i] for i in keep], [column(table, "vref")[i] for i in keep], "--", label="vref")
+    for row, moment in enumerate(senses[:8]):
+        axes.axvline(moment, color="grey", linewidth=0.5)
+        axes.text(moment, 0.5, f"row {row}", rotation=90, fontsize=7, va="center", ha="right",
+                  transform=axes.get_xaxis_transform())
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.set_title("First read of the column bench, tt (grey: sae rising)")
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "bitline_read.png", dpi=DPI)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/kiln_gate", type=Path,
+                        help="folder of a signoff run of signoff/kiln_gate.toml")
+    parser.add_argument("--out", default="doc", type=Path)
+    args = parser.parse_args()
+    bitline_plot(args.run, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
