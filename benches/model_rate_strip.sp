@@ -1,0 +1,94 @@
+* model_rate: dead time, memory leakage and the read's charge sharing on the strip
+
+* frame reset 2 to 32 ns, then eleven gate cycles from tw0. Pixel 0 fires 0.9 ns after gate
+* rises in the first window and keeps the hit, pixel 1 stays empty. Both memories are taken
+* from the second cycle to the last, then rows 0 and 1 are read.
+.param tw0=40n tph={tw0+6.5n} cycles=11
+.param tleak0={tw0+50n} tleak1={tw0+50n*cycles}
+.param tread={tleak1+10n}
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddh vddh 0 {vddh}
+vlines vlines 0 {vddh}
+vanode anode 0 -12
+
+* vcas as the gate generator makes it: hv diode of the cascode's W/L on vdd, 0.2 uA
+ivcas vlines vcas 0.2u
+xvcas vcas vcas vdd 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcvcas vcas 0 cap_cmim w=10u l=10u
+
+* column lines through 1 kOhm, 100 ps edges, 20 MHz
+voff off_s 0 pulse({vddh} 0 {tw0+4.45n} 0.1n 0.1n 10.9n 50n {cycles})
+varm arm_s 0 pulse({vddh} 0 {tw0+4.95n} 0.1n 0.1n 0.4n 50n {cycles})
+vvq vq_s 0 pulse(0 {vddh} {tw0+4.95n} 0.1n 0.1n 10.4n 50n {cycles})
+vgate gate_s 0 pulse(0 {vdd} {tw0+5.55n} 0.1n 0.1n 9.3n 50n {cycles})
+roff off_s off_h 1k
+rarm arm_s arm_hb 1k
+rvq vq_s vq 1k
+rgate gate_s gate 1k
+
+* frame reset for three clocks
+* The bitline is held precharged through the exposure, the worst case for a stored hit.
+vrst rst_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 32n 0 32.1n {vdd})
+rrst rst_s rst_b 1k
+vvref vref_s 0 {0.7*vdd}
+rvref vref_s vref 1k
+
+* read: row 0 at tread, row 1 at tread + 20 ns, sae at the clock's falling edge
+vpre pre_s 0 pwl(0 0 {tread-0.05n} 0 {tread+0.05n} {vdd} {tread+9.95n} {vdd} {tread+10.05n} 0
++ {tread+19.95n} 0 {tread+20.05n} {vdd} {tread+29.95n} {vdd} {tread+30.05n} 0)
+vsel0 sel0_s 0 pwl(0 0 {tread-0.05n} 0 {tread+0.05n} {vdd} {tread+9.95n} {vdd} {tread+10.05n} 0)
+vsel1 sel1_s 0 pwl(0 0 {tread+19.95n} 0 {tread+20.05n} {vdd} {tread+29.95n} {vdd} {tread+30.05n} 0)
+vsae sae_s 0 pwl(0 0 {tread+4.95n} 0 {tread+5.05n} {vdd} {tread+9.95n} {vdd} {tread+10.05n} 0
++ {tread+24.95n} 0 {tread+25.05n} {vdd} {tread+29.95n} {vdd} {tread+30.05n} 0)
+vsel_idle sel_idle 0 0
+rpre pre_s pre_b 1k
+rsel0 sel0_s rsel0 1k
+rsel1 sel1_s rsel1 1k
+rsel2 sel_idle rsel2 1k
+rsel3 sel_idle rsel3 1k
+rsae sae_s sae 1k
+
+* pixels 4 to 7 on the bitline: their half of the wire and four select junctions
+xw_bl bl 0 cparasitic c=9f
+* the logic's input on hit
+xw_hit hit 0 cparasitic c=5f
+
+* SPADs; one photon on pixel 0
+vph0 ph0 0 pwl(0 0 {tph} 0 {tph+50p} {vdd} {tph+150p} {vdd} {tph+200p} 0)
+vph_dark ph_dark 0 0
+xspad0 cath0 anode ph0 spad
+xspad1 cath1 anode ph_dark spad
+xspad2 cath2 anode ph_dark spad
+xspad3 cath3 anode ph_dark spad
+
+xstrip cath0 cath1 cath2 cath3 vq arm_hb off_h vcas gate rst_b rsel0 rsel1 rsel2 rsel3
++ bl pre_b sae vref hit vdd vddh 0 kiln_strip
+
+* A 1 ns largest step keeps the dead time within 1% of a 0.05 ns run (ff_hot) and reads the
+* hit's rise 5% high, which only overstates the droop.
+.tran 1n {tread+32n}
+.save v(cath0) v(xstrip.xpix0.mem) v(xstrip.xpix1.mem) v(bl) v(hit)
+
+* avalanche to re-arm at 90% of vddh
+.meas tran t_fall when v(cath0)={0.9*vddh} fall=1 from={tph-0.5n}
+.meas tran t_rise when v(cath0)={0.9*vddh} rise=1 from={tph+0.2n}
+.meas tran dead_time_ns param='(t_rise-t_fall)*1e9'
+
+* both memories over ten whole gate cycles, and just before the read
+.meas tran hit_start_v find v(xstrip.xpix0.mem) at={tleak0}
+.meas tran hit_end_v find v(xstrip.xpix0.mem) at={tleak1}
+.meas tran empty_start_v find v(xstrip.xpix1.mem) at={tleak0}
+.meas tran empty_end_v find v(xstrip.xpix1.mem) at={tleak1}
+.meas tran leak_time_ns param='(tleak1-tleak0)*1e9'
+
+* bitline as sae rises, and what the sense amplifier gave
+.meas tran mem_hit_read_v find v(xstrip.xpix0.mem) at={tread-1n}
+.meas tran mem_empty_read_v find v(xstrip.xpix1.mem) at={tread-1n}
+.meas tran bl_hit_v find v(bl) at={tread+4.95n}
+.meas tran bl_empty_v find v(bl) at={tread+24.95n}
+.meas tran hit_row0_v find v(hit) at={tread+9.9n}
+.meas tran hit_row1_v find v(hit) at={tread+29.9n}
+
+.end
