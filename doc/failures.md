@@ -155,3 +155,11 @@ Each entry gives the symptom, its cause and the fix, block by block.
 **Wake-up state not set by name.** The first such logic deck read no dvalid pulse, because synthesis had stored the flops that reset to 1 (the wake-up job and the request gate) inverted under other names, and had recoded the job machine, so clearing every flop put the switched part back into its hold-off. Every flop of the switched part now resets to 0 (the wake-up job is 000), synthesis keeps the job encoding, and the bench fails if a flop it sets is missing from the netlist.
 
 **Logic's share of active power over its budget.** The first run of the power bench (tt, schematic, 2026-12-21) measured 209.0 uW against 200 uW: 163.1 uW for the column and 45.9 uW for the logic, where the budget gave the logic 20 uW. Every flop on the free-running clock costs about 1 uW at 100 MHz, and a read or a frame clocked the search registers for nothing. The job machine and the win synchroniser now run on the gated clock (a waiting request opens the gate), and the search registers on a clock gated once more that runs only in a search. The same bench then measured 35.6 uW for the logic, 4.8 uW of it the always-on part's three clock gates, and 198.7 uW in all. That leaves 1.3 uW of margin (open). Through steady exposure the switched part still draws about 16 uW, mostly in the seven request flags and the clock gate on the free-running clock, which are the next place to look.
+
+## Model
+
+**Dark correction at 105 C rests on the armed time (open).** At ff_hot and fs_hot the SPAD's dark counts, 108 kcps once scaled to 105 C, put 0.023 to 0.026 counts a frame into the armed windows. That is 2.3 to 2.6 times the lowest applied rate, so every 1% of error in the dark mean moves the estimate at 0.01 detections a frame by 2.3 to 2.6%. The model takes the armed time from the gate generator at code 32, while the search lands elsewhere. At ff_hot the armed time is 10.52 ns at code 32 and 10.93 ns at code 8, the code that the search finds there (the model_rate gate deck, schematic, 2026-12-21), and a correction made with the code-32 figure would read the rate about 9% high. The model's own figure is not affected, because its Monte Carlo and its correction use the same armed time. On the chip the dark mean must come from a dark frame or from the armed time at the searched code. A dark frame of 10^6 column frames adds about 0.55% of statistical error at 0.01 detections a frame and 105 C.
+
+**Monte Carlo over its time.** The first Monte Carlo sorted all events of every pixel-frame by time and took 16 s for the eight rates on one core, next to about 30 s for the two decks. The events now come in pixel-frame order, each with a random window, so a stable sort only mends short runs, and only the second and later events of a window go through the dead-time loop. The eight rates take about 10 s.
+
+**Hit rise read high at a coarse step.** At ff_hot the strip deck with a 1 ns largest step measured a stored hit rising by 26.3 mV/us, against 25.1 mV/us with 0.05 ns, while the dead time moved by 0.9% and the empty node's fall by 0.3% (model_rate strip deck, extracted strip, 2026-12-21). The coarse step overstates the charge that the gate device adds at each window. We kept 1 ns (15 s against 65 s a deck), because the error only overstates the droop and moves the hit's margin at the read by less than 1 mV. The straight line through the first ten cycles also overstates longer holds: it would put the hit 263 mV up after 10 us at ff_hot, where the retention bench measures 74 mV, so the droop model is meant for frames of about a microsecond.
