@@ -1,6 +1,336 @@
-// Self-checking testbench for kiln_control around a behavioural model of the column.
+// Self-checking testbench for kiln_control around a behavioural model of the column, with a
+// reference model of the logic's sequences.
 
 `timescale 1ns/1ps
+
+// kiln_control_model: reference model of the control logic's sequences, written from what they
+// must do rather than from the RTL's registers. It watches the ports alone and predicts each
+// search's trials and result, each read's rows and bits, each frame reset and exposure, and the
+// power-down and wake-up. Every difference from the RTL, compared 1 ns after each rising clock edge
+// and at the edges of pd, rst_n, ref and sae, counts as a mismatch.
+module kiln_control_model (
+    input logic       clk,
+    input logic       rst_n,
+    input logic       pd,
+    input logic       cal,
+    input logic       read,
+    input logic       frame,
+    input logic       ref_edge,
+    input logic       samp,
+    input logic       hit,
+    input logic [5:0] code,
+    input logic       en,
+    input logic       rst_b,
+    input logic       pre_b,
+    input logic [7:0] rsel,
+    input logic       sae,
+    input logic       dout,
+    input logic       dvalid,
+    input logic       busy,
+    input logic       cal_err
+);
+
+    // the switched part leaves reset on the 7th clock after the release, and busy falls on the 48th
+    localparam integer RESET_COUNT = 7;
+    localparam integer HOLD_OFF_END = 48;
+    localparam integer FRAME_RESET_CLOCKS = 3;
+    localparam integer ROWS = 8;
+    localparam integer TRIALS = 6;
+
+    // busy follows a request two clocks late and a job's end one clock late
+    localparam integer BUSY_LAG = 2;
+
+    integer mismatches = 0;
+
+    task automatic differ(input string what);
+        mismatches++;
+        $display("MODEL %t: %s", $time, what);
+    endtask
+
+    // power state
+    logic   holding;
+    bit     powered = 1'b0;
+    bit     awake = 1'b0;
+    integer since_release = 0;
+    assign holding = pd || !rst_n;
+
+    // jobs
+    bit     cal_pending, read_pending, frame_pending;
+    integer pending_clocks;
+    bit     searching, reading, framing, exposing;
+    integer quiet_clocks;
+
+    // search record: distinct codes at ref's falling edges, with the decision seen there
+    logic [5:0] edge_code[0:15];
+    logic       edge_decision[0:15];
+    integer     edges;
+    logic [5:0] shown_code[0:15];
+    integer     shown;
+    logic [5:0] code_before;
+    logic       err_before;
+
+    bit         search_seen_busy;
+
+    // read record
+    integer     row;
+    integer     selected_row;
+    integer     row_clock;
+    integer     bits_out;
+    logic [7:0] sensed;
+    integer     clock_count = 0;
+
+    // frame record
+    integer reset_clocks;
+
+    task automatic check_isolated(input string when);
+        if (!(en === 1'b0 && rst_b === 1'b1 && pre_b === 1'b1 && rsel === 8'd0 && sae === 1'b0
+              && dvalid === 1'b0 && dout === 1'b0 && busy === 1'b1))
+            differ({"outputs not at their power-down levels ", when});
+    endtask
+
+    task automatic drop_jobs();
+        cal_pending = 1'b0;
+        read_pending = 1'b0;
+        frame_pending = 1'b0;
+        reading = 1'b0;
+        framing = 1'b0;
+        exposing = 1'b0;
+    endtask
+
+    // entry: isolation at once, no clock needed; a running search is dropped with its trials
+    always @(posedge holding) begin
+        powered = 1'b1;
+        awake = 1'b0;
+        since_release = 0;
+        drop_jobs();
+        #0.01;
+        check_isolated("at entry");
+        if (searching) begin
+            searching = 1'b0;
+            if (code !== code_before || cal_err !== err_before)
+                differ($sformatf("search cut by power-down: code %0d cal_err %b, expected %0d and %b",
+                                 code, cal_err, code_before, err_before));
+        end
+    end
+
+    // requests: one job for each pulse, none for a pulse that rises in power-down or the hold-off
+    bit cal_seen, read_seen, frame_seen;
+    bit cal_blocked, read_blocked, frame_blocked;
+
+    task automatic take_request(input logic line, inout bit seen, inout bit blocked,
+                                output bit accepted);
+        accepted = 1'b0;
+        if (line && !seen) begin
+            if (awake && !blocked)
+                accepted = 1'b1;
+            else
+                blocked = 1'b1;
+        end
+        if (!line)
+            blocked = 1'b0;
+        seen = line;
+    endtask
+
+    // search model: six trials from the top bit, each keeping its bit when the replica was late at
+    // a ref taken with that trial's code; a trial with no ref keeps the code from before and sets
+    // cal_err
+    task automatic end_search(input string why);
+        logic [5:0] kept, trial, bit_mask;
+        integer first, k;
+        bit found;
+        searching = 1'b0;
+        kept = 6'd0;
+        first = (edges > 0 && edge_code[0] == code_before && code_before != 6'd32) ? 1 : 0;
+        for (k = 0; k < TRIALS; k++) begin
+            bit_mask = 6'b100000 >> k;
+            trial = kept | bit_mask;
+            if (first + k >= edges) begin
+                found = 1'b0;
+                for (int i = 0; i < shown; i++)
+                    if (shown_code[i] == trial) found = 1'b1;
+                if (!found)
+                    differ($sformatf("search ended (%s) before trial %0d (code %0d) was shown",
+                                     why, k + 1, trial));
+                if (code !== code_before || cal_err !== 1'b1)
+                    differ($sformatf("search timed out on trial %0d: code %0d cal_err %b, expected %0d and 1",
+                                     k + 1, code, cal_err, code_before));
+                return;
+            end
+            if (edge_code[first + k] != trial)
+                differ($sformatf("trial %0d ran code %0d, the model %0d",
+                                 k + 1, edge_code[first + k], trial));
+            kept = edge_decision[first + k] ? trial : (trial & ~bit_mask);
+        end
+        if (edges > first + TRIALS + 1
+            || (edges == first + TRIALS + 1 && edge_code[first + TRIALS] != kept))
+            differ("search went on after six trials");
+        if (code !== kept || cal_err !== 1'b0)
+            differ($sformatf("search ended with code %0d cal_err %b, the model %0d and 0",
+                             code, cal_err, kept));
+    endtask
+
+    always @(negedge ref_edge) if (searching) begin
+        if (edges == 0 || edge_code[edges - 1] != code) begin
+            if (edges < 16) begin
+                edge_code[edges] = code;
+                edge_decision[edges] = samp;
+                edges++;
+            end
+        end else if (edge_decision[edges - 1] != samp) begin
+            differ($sformatf("replica gave two decisions at code %0d", code));
+        end
+    end
+
+    // read model: a preamble, then precharge and select for each row, two clocks a row, with one
+    // sae in each select and the row's bit out with dvalid
+    // A pd at the falling edge that raises sae cuts it in the same time step. We let that zero-width
+    // pulse pass, as the read it belonged to is dropped.
+    always @(posedge sae) begin
+        #0.01;
+        if (sae && !reading)
+            differ("sae outside a read");
+        else if (sae && rsel !== (8'b1 << selected_row))
+            differ($sformatf("sae with rsel %b, the model row %0d", rsel, selected_row));
+    end
+
+    always @(negedge sae) if (reading && selected_row >= 0) sensed[selected_row] = hit;
+
+    always @(posedge clk) begin
+        bit accepted;
+        clock_count++;
+        if (!holding && powered && !awake)
+            since_release++;
+        take_request(cal, cal_seen, cal_blocked, accepted);
+        if (accepted) begin
+            cal_pending = 1'b1;
+            pending_clocks = 0;
+        end
+        take_request(read, read_seen, read_blocked, accepted);
+        if (accepted) begin
+            read_pending = 1'b1;
+            pending_clocks = 0;
+        end
+        take_request(frame, frame_seen, frame_blocked, accepted);
+        if (accepted) begin
+            frame_pending = 1'b1;
+            pending_clocks = 0;
+        end
+
+        #1;
+        if (!powered) begin
+        end else if (holding || since_release < RESET_COUNT) begin
+            check_isolated($sformatf("%0d clocks after the release", since_release));
+        end else if (!awake) begin
+            if (since_release < HOLD_OFF_END && busy !== 1'b1)
+                differ($sformatf("busy low %0d clocks after the release", since_release));
+            if (since_release == HOLD_OFF_END) begin
+                awake = 1'b1;
+                quiet_clocks = 0;
+                if (busy !== 1'b0)
+                    differ("busy still high at the end of the hold-off");
+            end
+            if (en !== 1'b0 || rst_b !== 1'b1 || pre_b !== 1'b1 || dvalid !== 1'b0)
+                differ("a job ran in the hold-off");
+        end else begin
+            pending_clocks++;
+            compare_jobs();
+        end
+    end
+
+    task automatic compare_jobs();
+        // search starts once no other job runs
+        if (cal_pending && !reading && !framing && !searching) begin
+            cal_pending = 1'b0;
+            searching = 1'b1;
+            edges = 0;
+            shown = 0;
+            code_before = code;
+            err_before = cal_err;
+            search_seen_busy = 1'b0;
+        end
+        if (searching && (shown == 0 || shown_code[shown - 1] != code) && shown < 16) begin
+            shown_code[shown] = code;
+            shown++;
+        end
+
+        // frame: three clocks of memory reset with en low, then exposure
+        if (!rst_b && !framing) begin
+            if (searching) end_search("by a frame");
+            if (!frame_pending) differ("frame reset with no frame request");
+            frame_pending = 1'b0;
+            framing = 1'b1;
+            exposing = 1'b0;
+            reset_clocks = 0;
+        end
+        if (framing) begin
+            if (!rst_b) begin
+                reset_clocks++;
+                if (en) differ("en high during the frame reset");
+            end else begin
+                framing = 1'b0;
+                exposing = 1'b1;
+                if (reset_clocks != FRAME_RESET_CLOCKS)
+                    differ($sformatf("frame reset for %0d clocks", reset_clocks));
+                if (!en) differ("no exposure after the frame reset");
+            end
+        end
+
+        // read
+        if ((!pre_b || rsel != 8'd0) && !reading) begin
+            if (searching) end_search("by a read");
+            if (!read_pending) differ("read with no read request");
+            read_pending = 1'b0;
+            reading = 1'b1;
+            exposing = 1'b0;
+            row = 0;
+            selected_row = -1;
+            row_clock = -1;
+            bits_out = 0;
+            sensed = 8'hxx;
+        end
+        if (reading) begin
+            if (en) differ("en high during a read");
+            if (rsel != 8'd0) begin
+                if (rsel !== (8'b1 << row))
+                    differ($sformatf("rsel %b, the model row %0d", rsel, row));
+                if (!pre_b) differ("precharge during select");
+                if (row_clock >= 0 && clock_count - row_clock != 2)
+                    differ($sformatf("row %0d selected %0d clocks after the last", row,
+                                     clock_count - row_clock));
+                row_clock = clock_count;
+                selected_row = row;
+                row++;
+            end
+            if (dvalid) begin
+                if (bits_out >= row || dout !== sensed[bits_out])
+                    differ($sformatf("bit %0d out as %b, sensed %b", bits_out, dout, sensed[bits_out]));
+                bits_out++;
+                if (bits_out == ROWS) reading = 1'b0;
+            end
+        end else if (dvalid) begin
+            differ("dvalid outside a read");
+        end
+
+        // en only while exposing or while a search admits triggers
+        if (en && !exposing && !searching)
+            differ("en high with no exposure and no search");
+
+        // busy while a job runs or waits
+        if (searching && busy)
+            search_seen_busy = 1'b1;
+        if (searching && search_seen_busy && !busy)
+            end_search("at the fall of busy");
+        if ((cal_pending || read_pending || frame_pending) && pending_clocks >= BUSY_LAG && !busy)
+            differ("busy low with a request waiting");
+        if (reading || framing || cal_pending || read_pending || frame_pending || searching)
+            quiet_clocks = 0;
+        else
+            quiet_clocks++;
+        if (quiet_clocks > BUSY_LAG && busy)
+            differ("busy high with no job");
+    endtask
+
+endmodule
 
 module kiln_control_tb;
 
@@ -19,6 +349,13 @@ module kiln_control_tb;
     kiln_control dut (
         .clk(clk), .rst_n(rst_n), .cal(cal), .read(read), .frame(frame), .pd(pd),
         .\ref (ref_edge), .samp(samp), .hit(hit), .win(win),
+        .code(code), .en(en), .rst_b(rst_b), .pre_b(pre_b), .rsel(rsel), .sae(sae),
+        .dout(dout), .dvalid(dvalid), .busy(busy), .cal_err(cal_err)
+    );
+
+    kiln_control_model model (
+        .clk(clk), .rst_n(rst_n), .pd(pd), .cal(cal), .read(read), .frame(frame),
+        .ref_edge(ref_edge), .samp(samp), .hit(hit),
         .code(code), .en(en), .rst_b(rst_b), .pre_b(pre_b), .rsel(rsel), .sae(sae),
         .dout(dout), .dvalid(dvalid), .busy(busy), .cal_err(cal_err)
     );
@@ -374,6 +711,23 @@ module kiln_control_tb;
             request_in_pd(requests[i], 1'b1);
         end
 
+        // a cal raised in the hold-off and still high at its end is dropped as well
+        code_before = code;
+        err_before = cal_err;
+        target_code = (code > 6'd31) ? 10.5 : 50.5;
+        @(negedge clk) pd = 1'b1;
+        repeat (5) @(posedge clk);
+        @(negedge clk) pd = 1'b0;
+        exit_sequence("cal held past the hold-off");
+        repeat (15) @(posedge clk);
+        @(negedge clk) cal = 1'b1;
+        hold_off(wake_clocks, "cal held past the hold-off");
+        repeat (10) @(posedge clk);
+        @(negedge clk) cal = 1'b0;
+        repeat (40) @(posedge clk);
+        check(!busy, "cal held past the hold-off: busy after the wake-up");
+        check(code == code_before && cal_err == err_before, "cal held past the hold-off: a search ran");
+
         // pd during a read: the read stops, dvalid stays low, and a new read needs a new frame
         pattern = 8'b0110_1001;
         dvalid_count = 0;
@@ -449,6 +803,8 @@ module kiln_control_tb;
         check(en, "frame during search: expose not raised after");
 
         $display("admitted triggers = %0d", admitted);
+        $display("model_mismatches = %0d", model.mismatches);
+        failures += model.mismatches;
         $display("failures = %0d", failures);
         $finish(0);
     end
@@ -456,7 +812,7 @@ module kiln_control_tb;
     initial begin
         #400000;
         $display("FAIL: time limit");
-        failures++;
+        failures += 1 + model.mismatches;
         $display("failures = %0d", failures);
         $finish(0);
     end
