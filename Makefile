@@ -168,3 +168,9 @@ $(PLOT_ENV)/bin/python:
 
 plots: $(PLOT_ENV)/bin/python
 	$(PLOT_ENV)/bin/python tools/plots.py --run build/signoff/kiln_gate --out doc
+
+# the control logic's two parts through the kit's OpenROAD flow, timed at slow and fast
+.PHONY: logic-flow
+
+logic-flow:
+	SIGNOFF_DIR=build/logic_flow/make bash tools/logic_flow.sh

@@ -36,6 +36,16 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Icarus could not read the kit's cell models.** The kit's Verilog file uses edge-sensitive paths with ifnone, which Icarus rejects. The build cuts the clock-gate cell out of the file and compiles that alone.
 
+**The stock power grid did not fit either part.** The platform's grid puts a ring and straps on TopMetal1 and TopMetal2, and on the always-on part's 53 um core the flow stopped at the grid with PDN-0185 (insufficient width for the straps). Each part now has a grid of its own, Metal1 rails and Metal4 straps with no ring, in a core margin of 2 um.
+
+**Routing the switched part took minutes.** With the platform's routing tracks, global routing of the switched part took 178 s (hand runs of the flow, 2026-12-21), nearly all of it in pin access, because the tracks miss the cells' pins. On tracks at the cells' pitch (0.48 um across, 0.42 um up on Metal1 to Metal5) it took 35 s, and detailed routing 154 s at 35% utilisation. At 25% utilisation and a place density of 0.45, detailed routing takes 92 s and both parts go through the flow and the timing in about 5 minutes of one core.
+
+**sae missed setup at the slow corner.** The first routed switched part had -0.100 ns of setup slack (logic_flow command, slow Liberty, 5% derate, extracted parasitics, 2026-12-21) from sae_late to the sae port. That path starts on the falling clock edge, and its budget of 1.5 ns held the gated clock tree's 1.07 ns as well. The sae budget is now 2 ns in the switched part, 1 ns through the isolation gate and 1 ns for the sense amplifier's decision, and the flow repairs setup with a margin of 0.1 ns. The same path then had 0.324 ns, the least setup slack of either part.
+
+**A pd on the falling edge lets sae through for no time.** In the logic bench, pd raised on the falling clock edge that sets sae_late makes sae rise and fall again in the same time step, before isolation takes it. In silicon this is a runt on sae racing the isolation gate. The read it belongs to is dropped by the power-down in any case, so the reference model lets that zero-width pulse pass (open).
+
+**Hold buffers in the always-on part.** The first routed always-on part held 10 delay cells from hold repair, each leaking in power-down, because its inputs from the switched part were allowed to change 0.2 ns after the clock. The switched part's earliest output change comes 0.64 ns after the clock at the fast corner, so that minimum is now 0.5 ns, and the reset into the switched part gets 0.3 ns against the always-on part's 0.42 ns. The routed always-on part now holds 3 repair buffers and 12 clock tree cells that the netlist of the power-down bench does not have, about 0.1 uA at ff_hot by the first cut's 8 nA a gate (open).
+
 ## Gate generator, replica and sampler
 
 **DAC output current in the wrong ratio.** The first supply-current sweep (dac bench, tt, schematic) showed the binary weights delivering 0.92 down to 0.75 of their nominal share and the 100-unit fixed device only about 30 units' worth, so code 0 gave almost twice the code-32 delay. The 0.4u-wide units carry more current per micron than the wide devices because of the narrow-width threshold shift. Every DAC device is now drawn as fingers of the unit width (one device, ng = 2 to 100), and the same sweep measured a worst step of 0.001 LSB.
