@@ -3,9 +3,9 @@
 The delay from trig to pixel 7's cathode crossing vddh/2 is a fixed part (trig input, one-shot,
 level shifter, column drivers, wires and the arming device) plus the arming tap, the one starved
 ramp stage on that path. The stage runs on the DAC's current I(code) = I_fixed + code x I_unit, and
-its delay follows t_stage = t_ref x (I / I_ref)^-alpha. An ideal ramp, C x V_switch / I, has alpha = 1.
-The search tries the six bits from the top and keeps a bit whenever the edge comes after the loop's
-threshold, so the gate lands up to one LSB after that threshold.
+its delay follows t_stage = t_ref x (I / I_ref)^-alpha, where an ideal ramp (C x V_switch / I) would
+have alpha = 1. The search tries the six bits from the top and keeps a bit whenever the edge comes
+after the loop's threshold, so the gate lands up to one LSB after that threshold.
 """
 
 import math
