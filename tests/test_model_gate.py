@@ -190,18 +190,21 @@ def test_empty_log_raises():
 
 
 def test_nodesets_keep_only_node_voltages():
-    lines = bench.nodesets((CASES / "model_gate_operating_point.txt").read_text()).splitlines()
-    assert len(lines) == 24
-    assert ".nodeset v(arm_hb)=3.29999993" in lines
-    assert ".nodeset v(xgen.armedb)=1.19999959" in lines
+    lines = bench.nodesets((CASES / "model_gate_initial_solution.log").read_text()).splitlines()
+    assert len(lines) == 20
+    assert ".nodeset v(xiref.bias)=0.5085" in lines
+    assert ".nodeset v(bit3s)=1.2" in lines
     assert not any("#" in line for line in lines)
 
 
-def test_garbled_operating_point_raises():
-    text = (CASES / "model_gate_operating_point.txt").read_text()
+def test_garbled_or_missing_initial_solution_raises():
+    text = (CASES / "model_gate_initial_solution.log").read_text()
+    with pytest.raises(bench.BenchError, match="iref"):
+        bench.nodesets(text.replace("0.433581", "0.43358l"))
     with pytest.raises(bench.BenchError):
-        bench.nodesets(text.replace("iref = 4.3358119613e-01", "iref = 4.33581l9613e-01"))
-    with pytest.raises(bench.BenchError):
-        bench.nodesets(text.replace("c3 = 1.5285524044e-08", "c3 1.5285524044e-08"))
+        bench.nodesets(text.replace("trig                                3.1435e-09",
+                                    "trig                                3.1435e-09 V"))
+    with pytest.raises(bench.BenchError, match="no initial transient solution"):
+        bench.nodesets(text.replace("Initial Transient Solution", "Initial Solution"))
     with pytest.raises(bench.BenchError):
         bench.nodesets("")

@@ -38,7 +38,6 @@ FAILURE_PATTERNS = (
 )
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
-NODE_VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -77,29 +76,34 @@ def parse_values(text, names, deck):
     return found
 
 
-def nodesets(text):
-    """.nodeset lines for every node voltage in a 'print line all' listing of an operating point.
-    Branch currents and device values are left out; a listing without nodes is an error."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = NODE_VALUE.match(line)
-        if not match:
-            raise BenchError(f"operating point, line {number}: {line.strip()!r}")
-        name, value = match.groups()
+def nodesets(log):
+    """.nodeset lines for every node of the first 'Initial Transient Solution' table in an
+    ngspice log. Branch currents are left out; a missing or garbled table is an error."""
+    lines = log.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+        rule = next(i for i in range(start, len(lines)) if lines[i].split()[:2] == ["----", "-------"])
+    except StopIteration:
+        raise BenchError("the log holds no initial transient solution") from None
+    found = []
+    for line in lines[rule + 1:]:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise BenchError(f"initial solution: {line.strip()!r}")
+        name, value = words
         try:
-            number_value = float(value)
+            number = float(value)
         except ValueError:
-            raise BenchError(f"operating point, line {number}: {value!r} for {name}") from None
-        if not math.isfinite(number_value):
-            raise BenchError(f"operating point, line {number}: {name} is not finite")
-        if any(mark in name for mark in "#@[("):
-            continue
-        lines.append(f".nodeset v({name})={number_value:.9g}")
-    if len(lines) < 10:
-        raise BenchError("the operating point lists no nodes")
-    return "\n".join(lines)
+            raise BenchError(f"initial solution: {value!r} for {name}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"initial solution: {name} is not finite")
+        if "#" not in name:
+            found.append(f".nodeset v({name})={number:g}")
+    if len(found) < 10:
+        raise BenchError("the initial transient solution lists no nodes")
+    return "\n".join(found)
 
 
 def run_deck(directory, name, text):
@@ -174,6 +178,17 @@ xsamp rep ref samp vdd 0 kiln_sampler
 """
 
 
+# The lines carry their wires and the column's gates as lumped loads on the generator alone. The
+# tap switches the level shifter only after the edge that the stage deck measures, so they never
+# reach it.
+LINE_LOADS = """xwarm arm_hb 0 cparasitic c=60f
+xwoff off_h 0 cparasitic c=40f
+xwvq vq 0 cparasitic c=40f
+xwgate gate 0 cparasitic c=30f
+xwvcas vcas 0 cparasitic c=24f
+"""
+
+
 def edge_measures(vdd, vddh, tag, stage):
     """Edges of one run, from trig at the pin; with stage, also the arming tap and the replica."""
     lines = [f"meas tran t_trig when v(trig)={vdd / 2:g} rise=1",
@@ -192,23 +207,16 @@ def edge_measures(vdd, vddh, tag, stage):
 
 
 def stage_deck(header, netlist, vdd, vddh):
-    """The DAC's output at codes 0 and 1 and the arming tap at the first stage code, on the
-    generator alone."""
-    code = STAGE_CODES[0]
+    """The DAC's output at codes 0 and 1 and at both stage codes, and the arming tap at the
+    first stage code, on the generator alone."""
+    code, high = STAGE_CODES
     return f"""kiln-gate gate model: DAC current and the arming tap, gate generator alone
 .include {header}
 .include {netlist}
 .include {ROOT}/benches/iref_source.sp
 
 {generator(vdd, 0)}
-* The lines carry their wires and the column's gates as lumped loads. The tap switches the level
-* shifter only after the edge that the deck measures, so they never reach it.
-xwarm arm_hb 0 cparasitic c=60f
-xwoff off_h 0 cparasitic c=40f
-xwvq vq 0 cparasitic c=40f
-xwgate gate 0 cparasitic c=30f
-xwvcas vcas 0 cparasitic c=24f
-
+{LINE_LOADS}
 .save v(trig) v(xgen.q) v(xgen.sarm)
 .control
 op
@@ -218,6 +226,10 @@ print i_code0
 op
 let i_code1 = {DAC_CURRENT}
 print i_code1
+{code_bits(high, vdd)}
+op
+let i_code{high} = {DAC_CURRENT}
+print i_code{high}
 {code_bits(code, vdd)}
 op
 let i_code{code} = {DAC_CURRENT}
@@ -238,7 +250,8 @@ quit
 
 def column_deck(header, netlist, vdd, vddh):
     """The second stage code on the whole column: the stage, the fixed part on the generator's
-    own nodes, the replica's lag, and the operating point for the later column deck."""
+    own nodes and the replica's lag. Its log lists the operating point that seeds the later
+    column deck."""
     code = STAGE_CODES[1]
     return f"""kiln-gate gate model: fixed part and the arming tap on the column
 .include {header}
@@ -246,14 +259,12 @@ def column_deck(header, netlist, vdd, vddh):
 .include {ROOT}/benches/iref_source.sp
 
 {column(vdd)}
-* Every node is kept through the operating point, whose listing seeds the later column deck.
+* With its clock low the sampler's output latch holds, and the operating point leaves it balanced
+* at mid-rail unless it is held in a state.
+.ic v(samp)=0 v(xsamp.qb)={vdd}
+
+.save v(trig) v(c7) v(xgen.q) v(xgen.sarm) v(xrep.senseb)
 .control
-op
-print line all > operating_point.txt
-let i_code{code} = {DAC_CURRENT}
-print i_code{code}
-destroy all
-save v(trig) v(c7) v(xgen.q) v(xgen.sarm) v(xrep.senseb)
 stop when v(c7) > {0.85 * vddh:g}
 tran {MAX_STEP} 12n 0 {MAX_STEP}
 {edge_measures(vdd, vddh, f"code{code}", True)}
@@ -263,8 +274,8 @@ quit
 """
 
 
-def compare_deck(header, netlist, vdd, vddh, operating_point, step_code):
-    """The transistor delay at the compared codes, and the DAC's step at the searched code."""
+def compare_deck(header, netlist, vdd, vddh, operating_point):
+    """The transistor delay at the compared codes."""
     runs = []
     for code in COMPARED_CODES:
         runs += [code_bits(code, vdd), f"tran {MAX_STEP} 12n 0 {MAX_STEP}",
@@ -281,17 +292,31 @@ def compare_deck(header, netlist, vdd, vddh, operating_point, step_code):
 
 .save v(trig) v(c7)
 .control
-{code_bits(step_code, vdd)}
+stop when v(c7) > {0.85 * vddh:g}
+{runs}
+quit
+.endc
+.end
+"""
+
+
+def step_deck(header, netlist, vdd, code):
+    """The DAC's output at a code and the next one up, on the generator alone."""
+    return f"""kiln-gate gate model: DAC step at code {code}
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/iref_source.sp
+
+{generator(vdd, code)}
+{LINE_LOADS}
+.control
 op
 let i_step_low = {DAC_CURRENT}
 print i_step_low
-{code_bits(step_code + 1, vdd)}
+{code_bits(code + 1, vdd)}
 op
 let i_step_high = {DAC_CURRENT}
 print i_step_high
-destroy all
-stop when v(c7) > {0.85 * vddh:g}
-{runs}
 quit
 .endc
 .end
@@ -382,7 +407,7 @@ def build_model(stage, column_values):
     low, high = STAGE_CODES
     fixed_current, unit_current = gate.dac_parameters(stage["i_code0"], stage["i_code1"])
     exponent = gate.stage_exponent(stage[f"i_code{low}"], stage[f"stage_s_code{low}"],
-                                   column_values[f"i_code{high}"], column_values[f"stage_s_code{high}"])
+                                   stage[f"i_code{high}"], column_values[f"stage_s_code{high}"])
     fixed_delay = column_values[f"front_s_code{high}"] + column_values[f"back_s_code{high}"]
     return gate.GateModel(fixed_current=fixed_current, unit_current=unit_current,
                           reference_current=stage[f"i_code{low}"],
@@ -422,13 +447,13 @@ def main():
         low, high = STAGE_CODES
 
         log = run_deck(directory, "model_gate_stage", stage_deck(header, netlist, vdd, vddh))
-        stage = parse_values(log, ["i_code0", "i_code1", f"i_code{low}", f"stage_s_code{low}"],
-                             "model_gate_stage")
+        names = ["i_code0", "i_code1", f"i_code{low}", f"i_code{high}", f"stage_s_code{low}"]
+        stage = parse_values(log, names, "model_gate_stage")
 
         log = run_deck(directory, "model_gate_column", column_deck(header, netlist, vdd, vddh))
-        names = [f"{name}_code{high}" for name in ("i", "front_s", "stage_s", "back_s", "lag_s")]
+        names = [f"{name}_code{high}" for name in ("front_s", "stage_s", "back_s", "lag_s")]
         column_values = parse_values(log, names, "model_gate_column")
-        operating_point = nodesets((directory / "operating_point.txt").read_text())
+        operating_point = nodesets(log)
 
         log = run_deck(directory, "model_gate_sampler", sampler_deck(header, netlist, vdd))
         sampler = parse_values(log, ["sampler_offset_s", "sampler_bracketed"], "model_gate_sampler")
@@ -440,12 +465,15 @@ def main():
         searched = gate.search_code(model, gate.loop_threshold(sampler["sampler_offset_s"], replica_lag))
         step_code = min(searched, gate.CODES - 2)
 
-        log = run_deck(directory, "model_gate_compare",
-                       compare_deck(header, netlist, vdd, vddh, operating_point, step_code))
-        names = ["i_step_low", "i_step_high"] + [f"delay_s_code{code}" for code in COMPARED_CODES]
-        compared = parse_values(log, names, "model_gate_compare")
+        log = run_deck(directory, "model_gate_step", step_deck(header, netlist, vdd, step_code))
+        step = parse_values(log, ["i_step_low", "i_step_high"], "model_gate_step")
 
-        step_lsb = gate.dac_step_error(compared["i_step_low"], compared["i_step_high"], model.unit_current)
+        log = run_deck(directory, "model_gate_compare",
+                       compare_deck(header, netlist, vdd, vddh, operating_point))
+        compared = parse_values(log, [f"delay_s_code{code}" for code in COMPARED_CODES],
+                                "model_gate_compare")
+
+        step_lsb = gate.dac_step_error(step["i_step_low"], step["i_step_high"], model.unit_current)
         trim = gate.trim(model, sampler["sampler_offset_s"], replica_lag, step_lsb)
         transistor = {code: compared[f"delay_s_code{code}"] for code in COMPARED_CODES}
         text = figures(model, trim, transistor, step_lsb)

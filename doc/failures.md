@@ -176,4 +176,4 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Arming tap is not C x V_switch / I.** The first gate model took the arming tap as t0 + C V_switch / I, with t0 and C V_switch from the tap at codes 8 and 56. Against the transistor delay at codes 0, 32 and 63 it missed by 3.3% at fs_hot and 3.0% at ff_hot (2.2 to 2.6% at the other corners), and t0 came out at 1.2 to 1.8 ns, more than any part of the stage could account for (the tap on the gate generator alone at codes 0, 8, 32, 56 and 63, schematic, 2026-12-21). When q closes the switches under the arming and clamp-release starvers, their sources fall by about 0.35 V and pull vbn down by 34 mV at code 0 and 56 mV at code 63 (tt), and vbn wins back only about a third of that before the tap fires. The starvers' channel charge also lifts the ramp from 1.2 V to 1.43 V at code 0 and 1.65 V at code 63. Both cost more as the current grows, so the tap slows by less than 1/I when the current falls. The model now takes t_stage proportional to I^-alpha, with alpha from the same two runs, 0.55 (sf_cold) to 0.64 (ff_hot), and misses by at most 0.72% (sf_cold), 0.43% at tt (model_gate bench, schematic, 2026-12-21).
 
-**Operating points took half of the comparison runs.** Stepping the code by alter between the three transistor runs cost about 500 Newton iterations of operating point a code, against about 900 for the transient, because ngspice starts every operating point afresh with gmin stepping. The comparison deck now seeds its operating points with the column's own at code 56 from the calibration deck, as .nodeset lines, and each takes about 125 iterations. A model_gate run takes 36 to 48 s a corner with the machine loaded, about half of what the gate_gen bench takes at the same time (48 s against 96 s at tt), and its four decks took 27 s at tt on a quiet machine (2026-12-21).
+**Operating points took a third of the column decks.** Stepping the code by alter between the three transistor runs cost about 500 Newton iterations of operating point a code, against about 900 for each transient, because ngspice starts every operating point afresh with gmin stepping, and the calibration deck solved its operating point twice, once for an op command and again for the transient. The comparison deck now seeds its operating points with the column's own at code 56, read from the calibration deck's initial transient solution as .nodeset lines, which brings each down to about 25 iterations. The DAC currents come from operating points of the generator alone, about 200 iterations each. A model_gate run then took 39 to 45 s a corner, one corner after another (2026-12-21), about half of what the gate_gen bench takes on the same machine at the same time.
