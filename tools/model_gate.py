@@ -206,7 +206,7 @@ def edge_measures(vdd, vddh, tag, stage):
     return "\n".join(lines)
 
 
-def stage_deck(header, netlist, vdd, vddh):
+def stage_deck(header, netlist, vdd):
     """The DAC's output at codes 0 and 1 and at both stage codes, and the arming tap at the
     first stage code, on the generator alone."""
     code, high = STAGE_CODES
@@ -446,7 +446,7 @@ def main():
         header, netlist, directory, vdd, vddh = environment()
         low, high = STAGE_CODES
 
-        log = run_deck(directory, "model_gate_stage", stage_deck(header, netlist, vdd, vddh))
+        log = run_deck(directory, "model_gate_stage", stage_deck(header, netlist, vdd))
         names = ["i_code0", "i_code1", f"i_code{low}", f"i_code{high}", f"stage_s_code{low}"]
         stage = parse_values(log, names, "model_gate_stage")
 
