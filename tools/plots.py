@@ -2,6 +2,7 @@
 """The datasheet's plots, drawn from the benches' outputs of one signoff run (make plots)."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -44,6 +45,37 @@ def bitline_plot(run, out):
     plt.close(figure)
 
 
+def printed(path):
+    """{name: value} of the "name = number" lines a command bench printed."""
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = ([-+0-9.eE]+)$", path.read_text(), re.M)}
+
+
+def rate_plot(run, out):
+    """The model's recovered rate against the applied one, at every corner."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        values = printed(run / f"spec/model_rate/{corner}/command.log")
+        applied = sorted(float(name[len("estimate_"):].replace("p", ".")) for name in values
+                         if name.startswith("estimate_"))
+        if not applied:
+            raise SystemExit(f"model_rate at {corner} printed no estimate")
+        errors = [(values["estimate_" + f"{rate:g}".replace(".", "p")] / rate - 1) * 100 for rate in applied]
+        axes.semilogx(applied, errors, marker="o", markersize=3, label=corner)
+    for limit in (-3, 3):
+        axes.axhline(limit, color="red", linewidth=0.8)
+    axes.set_xlabel("applied rate (detections a frame)")
+    axes.set_ylabel("recovered / applied - 1 (%)")
+    axes.set_title("Recovered rate against applied rate (model)")
+    axes.set_ylim(-4, 4)
+    axes.legend(fontsize=8, ncol=5, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(out / "rate_recovery.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/kiln_gate", type=Path,
@@ -51,6 +83,7 @@ def main():
     parser.add_argument("--out", default="doc", type=Path)
     args = parser.parse_args()
     bitline_plot(args.run, args.out)
+    rate_plot(args.run, args.out)
     return 0
 
 
