@@ -30,7 +30,7 @@ vlevel level_src 0 pwl(
 + 20n 0 39.9n 0
 + 40n {vdd-0.3} 59.9n {vdd-0.3}
 + 60n 0.1 79.9n 0.1
-+ 80n {vdd} 500n {vdd}
++ 80n {vdd} 700n {vdd}
 + )
 rlevel level_src level 1k
 xwn level wr mem vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -43,34 +43,44 @@ xsel mem rsel bl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 * bitline
 xcbl bl vss cparasitic c=30f
 
-* Cycles 4 to 24 set the bitline to vref -30 mV to +30 mV in 3 mV steps through a switch that opens
+* Cycles 4 to 34 set the bitline to vref -45 mV to +45 mV in 3 mV steps through a switch that opens
 * 1 ns before sae. The select device cannot do it, because it cuts off near vdd minus its threshold.
 vset set_src 0 pulse(0 {vdd} 90.5n 50p 50p 3.45n 20n)
 rset set_src set 1k
 vsetb setb_src 0 pulse({vdd} 0 90.5n 50p 50p 3.45n 20n)
 rsetb setb_src set_b 1k
 vbllevel bllevel_src 0 pwl(0 {0.7*vdd} 79.9n {0.7*vdd}
-+ 80n {0.7*vdd-0.030} 99.9n {0.7*vdd-0.030}
-+ 100n {0.7*vdd-0.027} 119.9n {0.7*vdd-0.027}
-+ 120n {0.7*vdd-0.024} 139.9n {0.7*vdd-0.024}
-+ 140n {0.7*vdd-0.021} 159.9n {0.7*vdd-0.021}
-+ 160n {0.7*vdd-0.018} 179.9n {0.7*vdd-0.018}
-+ 180n {0.7*vdd-0.015} 199.9n {0.7*vdd-0.015}
-+ 200n {0.7*vdd-0.012} 219.9n {0.7*vdd-0.012}
-+ 220n {0.7*vdd-0.009} 239.9n {0.7*vdd-0.009}
-+ 240n {0.7*vdd-0.006} 259.9n {0.7*vdd-0.006}
-+ 260n {0.7*vdd-0.003} 279.9n {0.7*vdd-0.003}
-+ 280n {0.7*vdd+0.000} 299.9n {0.7*vdd+0.000}
-+ 300n {0.7*vdd+0.003} 319.9n {0.7*vdd+0.003}
-+ 320n {0.7*vdd+0.006} 339.9n {0.7*vdd+0.006}
-+ 340n {0.7*vdd+0.009} 359.9n {0.7*vdd+0.009}
-+ 360n {0.7*vdd+0.012} 379.9n {0.7*vdd+0.012}
-+ 380n {0.7*vdd+0.015} 399.9n {0.7*vdd+0.015}
-+ 400n {0.7*vdd+0.018} 419.9n {0.7*vdd+0.018}
-+ 420n {0.7*vdd+0.021} 439.9n {0.7*vdd+0.021}
-+ 440n {0.7*vdd+0.024} 459.9n {0.7*vdd+0.024}
-+ 460n {0.7*vdd+0.027} 479.9n {0.7*vdd+0.027}
-+ 480n {0.7*vdd+0.030} 499.9n {0.7*vdd+0.030}
++ 80n {0.7*vdd-0.045} 99.9n {0.7*vdd-0.045}
++ 100n {0.7*vdd-0.042} 119.9n {0.7*vdd-0.042}
++ 120n {0.7*vdd-0.039} 139.9n {0.7*vdd-0.039}
++ 140n {0.7*vdd-0.036} 159.9n {0.7*vdd-0.036}
++ 160n {0.7*vdd-0.033} 179.9n {0.7*vdd-0.033}
++ 180n {0.7*vdd-0.030} 199.9n {0.7*vdd-0.030}
++ 200n {0.7*vdd-0.027} 219.9n {0.7*vdd-0.027}
++ 220n {0.7*vdd-0.024} 239.9n {0.7*vdd-0.024}
++ 240n {0.7*vdd-0.021} 259.9n {0.7*vdd-0.021}
++ 260n {0.7*vdd-0.018} 279.9n {0.7*vdd-0.018}
++ 280n {0.7*vdd-0.015} 299.9n {0.7*vdd-0.015}
++ 300n {0.7*vdd-0.012} 319.9n {0.7*vdd-0.012}
++ 320n {0.7*vdd-0.009} 339.9n {0.7*vdd-0.009}
++ 340n {0.7*vdd-0.006} 359.9n {0.7*vdd-0.006}
++ 360n {0.7*vdd-0.003} 379.9n {0.7*vdd-0.003}
++ 380n {0.7*vdd+0.000} 399.9n {0.7*vdd+0.000}
++ 400n {0.7*vdd+0.003} 419.9n {0.7*vdd+0.003}
++ 420n {0.7*vdd+0.006} 439.9n {0.7*vdd+0.006}
++ 440n {0.7*vdd+0.009} 459.9n {0.7*vdd+0.009}
++ 460n {0.7*vdd+0.012} 479.9n {0.7*vdd+0.012}
++ 480n {0.7*vdd+0.015} 499.9n {0.7*vdd+0.015}
++ 500n {0.7*vdd+0.018} 519.9n {0.7*vdd+0.018}
++ 520n {0.7*vdd+0.021} 539.9n {0.7*vdd+0.021}
++ 540n {0.7*vdd+0.024} 559.9n {0.7*vdd+0.024}
++ 560n {0.7*vdd+0.027} 579.9n {0.7*vdd+0.027}
++ 580n {0.7*vdd+0.030} 599.9n {0.7*vdd+0.030}
++ 600n {0.7*vdd+0.033} 619.9n {0.7*vdd+0.033}
++ 620n {0.7*vdd+0.036} 639.9n {0.7*vdd+0.036}
++ 640n {0.7*vdd+0.039} 659.9n {0.7*vdd+0.039}
++ 660n {0.7*vdd+0.042} 679.9n {0.7*vdd+0.042}
++ 680n {0.7*vdd+0.045} 699.9n {0.7*vdd+0.045}
 + )
 rbllevel bllevel_src bllevel 1k
 xsn bllevel set bl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -86,14 +96,14 @@ xchit hit vss cparasitic c=2f
 .csparam vdd_now = {vdd}
 
 .save v(bl) v(vref) v(hit) v(sae) v(mem)
-.tran 50p 500n
+.tran 50p 700n
 
 .control
 run
 let half = vdd_now / 2
 
 * bitline level just before sae, against vref, and the decision latched on hit
-let ncyc = 25
+let ncyc = 35
 let dv = vector(ncyc)
 let dec = vector(ncyc)
 let k = 0

@@ -266,4 +266,4 @@ def test_environment_must_come_from_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
-        bench.environment()
+        bench.command_bench.environment("SIGNOFF_VDD", "SIGNOFF_TEMP")

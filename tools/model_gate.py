@@ -2,9 +2,7 @@
 """Gate-delay model against the transistors at one corner, from block runs at the same corner."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kiln_model import gate  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tools"))
+import command_bench  # noqa: E402
+from command_bench import BenchError  # noqa: E402
 
 # The stage law comes from two codes near the ends of the range, and neither is one of the codes
 # that the model is compared at.
@@ -29,10 +31,7 @@ BISECTION_STEPS = 8
 # The DAC's output is the whole current of the starving diode xnb.
 DAC_CURRENT = "@n.xgen.xnb.nsg13_lv_nmos[ids]"
 
-FAILURE_PATTERNS = (
-    re.compile(r"^\s*error", re.I | re.M),
-    re.compile(r"timestep too small", re.I),
-    re.compile(r"simulation\(s\) aborted", re.I),
+FAILURE_PATTERNS = command_bench.FAILURES + (
     re.compile(r"\bfailed\b", re.I),
     re.compile(r"no such vector", re.I),
 )
@@ -40,40 +39,12 @@ FAILURE_PATTERNS = (
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
-class BenchError(Exception):
-    pass
-
-
 def check_log(text, deck):
-    """Raise on any sign in an ngspice log that the run went wrong."""
-    for pattern in FAILURE_PATTERNS:
-        match = pattern.search(text)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise BenchError(f"{deck}: {line.strip()}")
+    command_bench.check_log(text, deck, FAILURE_PATTERNS)
 
 
 def parse_values(text, names, deck):
-    """The values printed as 'name = number' for the names asked. A missing, repeated or
-    unreadable one is an error."""
-    found = {}
-    for match in VALUE.finditer(text):
-        name = match.group(1).lower()
-        if name not in names:
-            continue
-        if name in found:
-            raise BenchError(f"{deck}: {name} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{deck}: {name} reads {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{deck}: {name} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{deck}: no value for {', '.join(missing)}")
-    return found
+    return command_bench.parse_values(text, names, deck, VALUE)
 
 
 def nodesets(log):
@@ -107,17 +78,7 @@ def nodesets(log):
 
 
 def run_deck(directory, name, text):
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    output = log.read_text()
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status}")
-    check_log(output, name)
-    return output
+    return command_bench.run_deck(directory, name, text, FAILURE_PATTERNS)
 
 
 def code_bits(code, vdd):
@@ -392,16 +353,6 @@ quit
 """
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDH")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-            float(os.environ["SIGNOFF_VDDH"]))
-
-
 def build_model(stage, column_values):
     """The model's parameters from the generator-alone and column calibration decks."""
     low, high = STAGE_CODES
@@ -443,7 +394,7 @@ def figures(model, trim, transistor, step_lsb):
 
 def main():
     try:
-        header, netlist, directory, vdd, vddh = environment()
+        header, netlist, directory, vdd, vddh = command_bench.environment("SIGNOFF_VDD", "SIGNOFF_VDDH")
         low, high = STAGE_CODES
 
         log = run_deck(directory, "model_gate_stage", stage_deck(header, netlist, vdd))

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Rate-recovery model at one corner, on parameters from two short block decks at that corner."""
 
-import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kiln_model import dark, dead_time, droop, rate  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tools"))
+import command_bench  # noqa: E402
+from command_bench import BenchError  # noqa: E402
 
 DECKS = ("model_rate_gate", "model_rate_strip")
 BENCH_MODELS = ("benches/spad.sp", "benches/iref_source.sp")
@@ -25,10 +26,7 @@ STRIP_MEASURES = ("dead_time_ns", "hit_start_v", "hit_end_v", "empty_start_v", "
 # held its bit for the exposure and the read.
 READ_TIME = 160e-9
 
-FAILURE_PATTERNS = (
-    re.compile(r"^\s*error", re.I | re.M),
-    re.compile(r"timestep too small", re.I),
-    re.compile(r"simulation\(s\) aborted", re.I),
+FAILURE_PATTERNS = command_bench.FAILURES + (
     re.compile(r"simulation interrupted", re.I),
     re.compile(r"^\s*\S+\s*=\s*failed", re.I | re.M),
     re.compile(r"^\s*\.meas\b.*\bfailed", re.I | re.M),
@@ -37,39 +35,12 @@ FAILURE_PATTERNS = (
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
 
-class BenchError(Exception):
-    pass
-
-
 def check_log(text, deck):
-    """Raise on any sign in an ngspice log that the run did not finish cleanly."""
-    for pattern in FAILURE_PATTERNS:
-        match = pattern.search(text)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise BenchError(f"{deck}: {line.strip()}")
+    command_bench.check_log(text, deck, FAILURE_PATTERNS)
 
 
 def parse_measures(text, names, deck):
-    """Values of the named .meas lines; a missing, repeated or unreadable one is an error."""
-    found = {}
-    for match in MEASURE.finditer(text):
-        name = match.group(1).lower()
-        if name not in names:
-            continue
-        if name in found:
-            raise BenchError(f"{deck}: {name} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{deck}: {name} reads {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{deck}: {name} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{deck}: no value for {', '.join(missing)}")
-    return found
+    return command_bench.parse_values(text, names, deck, MEASURE)
 
 
 def strip_probes(deck_text, netlist_text):
@@ -106,17 +77,7 @@ def compose(deck_text, header, netlist):
 
 
 def run_deck(directory, name, text):
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    output = log.read_text()
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status}")
-    check_log(output, name)
-    return output
+    return command_bench.run_deck(directory, name, text, FAILURE_PATTERNS)
 
 
 def memory_from_strip(measured, vdd):
@@ -140,19 +101,9 @@ def rate_tag(applied):
     return f"{applied:g}".replace(".", "p")
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-            float(os.environ["SIGNOFF_TEMP"]))
-
-
 def main():
     try:
-        header, netlist, directory, vdd, temp = environment()
+        header, netlist, directory, vdd, temp = command_bench.environment("SIGNOFF_VDD", "SIGNOFF_TEMP")
         netlist_text = Path(netlist).read_text()
 
         gate_text = (ROOT / "benches/model_rate_gate.sp").read_text()

@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kiln_model.gate import CODES, GateModel  # noqa: E402
 from waveform import column, crossings, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
@@ -50,7 +52,33 @@ def printed(path):
     if not path.is_file():
         raise SystemExit(f"{path} is missing")
     return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = ([-+0-9.eE]+)$", path.read_text(), re.M)}
+            re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M)}
+
+
+def gate_plot(run, out):
+    """Gate delay against the code at every corner: the model's curve, the transistors at codes 0,
+    32 and 63 (model_gate) and at the searched code (trim), with the specification's band."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        values = printed(run / f"spec/model_gate/{corner}/command.log")
+        model = GateModel(fixed_current=values["i_fixed_ua"] * 1e-6, unit_current=values["i_unit_na"] * 1e-9,
+                          reference_current=values["i_ua_code8"] * 1e-6,
+                          reference_delay=values["stage_ns_code8"] * 1e-9,
+                          exponent=values["stage_exponent"], fixed_delay=values["fixed_ns"] * 1e-9)
+        codes = range(CODES)
+        line, = axes.plot(codes, [model.delay(code) * 1e9 for code in codes], linewidth=1, label=corner)
+        axes.plot([0, 32, 63], [values[f"transistor_ns_code{code}"] for code in (0, 32, 63)], "o",
+                  color=line.get_color(), markersize=4)
+        trim = printed(run / f"spec/trim/{corner}/run.log")
+        axes.plot(trim["code"], trim["gate_delay_ns"], "*", color=line.get_color(), markersize=9)
+    axes.axhspan(4.85, 5.15, color="green", alpha=0.15, linewidth=0)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("trig to pixel 7 armed (ns)")
+    axes.set_title("Gate delay: model (lines), transistors (dots), searched code (stars)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "gate_delay.png", dpi=DPI)
+    plt.close(figure)
 
 
 def rate_plot(run, out):
@@ -83,6 +111,7 @@ def main():
     parser.add_argument("--out", default="doc", type=Path)
     args = parser.parse_args()
     bitline_plot(args.run, args.out)
+    gate_plot(args.run, args.out)
     rate_plot(args.run, args.out)
     return 0
 

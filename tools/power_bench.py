@@ -3,15 +3,15 @@
 logic's two netlists alone, driven by the same ports and the column's replayed outputs."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import command_bench  # noqa: E402
 import waveform  # noqa: E402
+from command_bench import BenchError  # noqa: E402
 
 # one microsecond of steady exposure: 20 windows, 8 detections, a read and a frame
 T_FROM = 650e-9
@@ -53,17 +53,10 @@ OUTPUT_LOADS_FF = {
     "dout": 10, "dvalid": 10, "busy": 10, "cal_err": 10,
 }
 
-FAILURE_PATTERNS = (
-    re.compile(r"^\s*error", re.I | re.M),
-    re.compile(r"timestep too small", re.I),
-    re.compile(r"simulation\(s\) aborted", re.I),
+FAILURE_PATTERNS = command_bench.FAILURES + (
     re.compile(r"time reversal", re.I),
     re.compile(r"^\S+\s*=\s*failed", re.I | re.M),
 )
-
-
-class BenchError(Exception):
-    pass
 
 
 def pulse_pwl(pulses_ns, high, edge_ns=0.1):
@@ -186,11 +179,7 @@ def parse_measures(text, names):
 
 
 def check_log(text, deck):
-    for pattern in FAILURE_PATTERNS:
-        match = pattern.search(text)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise BenchError(f"{deck}: {line.strip()}")
+    command_bench.check_log(text, deck, FAILURE_PATTERNS)
 
 
 def supply_power_uw(currents, volts):
@@ -224,17 +213,7 @@ def read_strobes(path, vdd, start, stop):
 
 
 def run_deck(directory, name, text):
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    log = directory / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    output = log.read_text()
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status}")
-    check_log(output, name)
-    return output
+    return command_bench.run_deck(directory, name, text, FAILURE_PATTERNS)
 
 
 def stimulus(vdd):
@@ -394,19 +373,9 @@ quit
 """
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDH")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-            float(os.environ["SIGNOFF_VDDH"]))
-
-
 def main():
     try:
-        header, netlist, directory, vdd, vddh = environment()
+        header, netlist, directory, vdd, vddh = command_bench.environment("SIGNOFF_VDD", "SIGNOFF_VDDH")
         root = Path.cwd()
 
         column_log = run_deck(directory, "power_column", column_deck(header, netlist, root, vdd))

@@ -28,6 +28,8 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Swept levels pulled up at ff_hot.** An empty storage node at vdd stayed connected through the select device during the sweep and pulled the bitline 35 mV above its set level. The select line is now pulsed only in the four storage cycles.
 
+**Offset beyond the sweep at ff_hot.** Under mismatch (30 samples, schematic, 2026-12-21), ff_hot sample 12 read hit at every swept level up to vref + 30 mV, so the bench bracketed no offset and its run failed. The sweep now runs from vref - 45 mV to vref + 45 mV in the same 3 mV steps, and the samples inside the old range read the same offsets as before.
+
 ## Control logic
 
 **Search stalled with an unknown acknowledge.** The first testbench held rst_n low from time zero, so no reset edge reached the flops clocked by ref, and the toggle handshake stayed unknown. The testbench now asserts reset with an edge, and the reset test checks every output before the first clock.
