@@ -85,81 +85,45 @@ host starts exposure again with frame.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `make test` (the test command of CI, empty HOME)
-on 2026-12-21 at commit 83c42ae, measured by the project's benches through `signoff run`. Pixels 0 to
-3 and the sense amplifier are the extracted strip (Magic, capacitance only) wherever a bench holds the
-column or the strip, and every other block is its schematic with junction areas and estimated wire
-loads, so "schematic" below means the schematic with the extracted strip. The worst value over the
-corners and samples a row names is given, with where it occurred.
+doc/datasheet.md holds every row of the specification with its limit, worst figure, corner and
+source, the gate error before and after trim at each corner, the model, the logic's flow, the
+window edge's jitter estimate, the sense amplifier's offset and the plots. Its figures come from
+one clean-clone run of `make test` (empty HOME) at commit c7ec015 on 2026-12-21, in which the
+column's configuration ends SIGNOFF OPEN and the strip's SIGNOFF PASS. In short, from that run:
 
-| Row | Limit | Figure | Where | Source | Bench |
-|---|---|---|---|---|---|
-| function_tt: two eight-row patterns captured and read, typical | 0 bits | 0 bits | tt | schematic | column |
-| function: the same at every corner | 0 bits | 0 bits | all five corners | schematic | column |
-| patterns: every corner under mismatch | 0 bits | 0 bits in 39 of 40 runs; fs_hot sample 2 stops with 'timestep too small' (not measured, listed in signoff/pending) | 8 samples at each corner | schematic | column |
-| gate_delay: trig to pixel 7's cathode at 50% of vddh, searched code | 4.85 to 5.15 ns | 4.910 to 5.139 ns | ss_cold, ff_hot | schematic | trim |
-| gate_delay_mismatch: the same under mismatch | 4.85 to 5.15 ns | 4.982 to 5.066 ns | tt, 8 samples | schematic | trim |
-| wake_up: power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 697.1 ns | ff_hot (647.0 to 647.2 ns elsewhere) | schematic | wake |
-| gate_skew (stretch): sigma of the arming edge over 8 pixels | at most 60 ps | 17.1 ps | tt sample 6 | schematic | gate_line |
-| dead_time: avalanche to re-arm at 90% of vddh | at most 15 ns | 5.52 ns | ss_cold | extracted strip | dead_time |
-| dead_time_stretch | at most 10 ns | 5.52 ns | ss_cold | extracted strip | dead_time |
-| retention: hit and empty read right after 10 us of gating | 0 bits | 0 bits | ff_hot | extracted strip | retention |
-| power_down: vdd and vddh in power-down | at most 2 uA | 1.256 uA | ff_hot | schematic | pd_current |
-| active_power: 20 MHz gates, 1 Mcps a pixel, a read a microsecond | at most 200 uW | 195.8 uW | tt | schematic | power |
-| logic_bench: self-checking RTL bench | 0 failures | 0 | RTL | RTL | logic_bench |
-| logic_reset: no unknown output after reset | 0 outputs | 0 | RTL | RTL | logic_reset |
-| rate_recovery, model_agreement | 3% | not built (model) | | | |
-| logic_routed and slack at slow and fast corners | 0 and 0 ns | not built (flow) | | | |
-
-The project adds rows of its own, from the design review and from the crossings of the ranges:
-
-| Row | Limit | Figure | Where | Source | Bench |
-|---|---|---|---|---|---|
-| gate_delay_phases: the search with trig 2.5, 5.0 and 7.5 ns off the clock | 4.85 to 5.15 ns | 5.008 to 5.042 ns, code 16 as at phase 0 | tt | schematic | trim |
-| gate_delay_ss_hot: ss, 1.08 V, 3.0 V, 105 C | 4.85 to 5.15 ns | 4.958 ns, code 46 | ss_cold at 105 C | schematic | trim |
-| gate_delay_ff_cold: ff, 1.32 V, 3.6 V, -40 C | 4.85 to 5.15 ns | 5.047 ns, code 5 | ff_hot at -40 C | schematic | trim |
-| early_photons: photons 5.2, 5.45 and 5.6 ns after trig | 0 lost | 0 | every corner and both extra points | schematic | trim |
-| retention_margin: bitline against vref after 10 us of gating | at least 200 mV | 343 mV | ss_cold | extracted strip | retention |
-| dead_time_ss_hot: ss, 1.08 V, 3.0 V, 105 C | at most 15 ns | 7.17 ns | ss_cold at 105 C | extracted strip | dead_time |
-| power_switch_settling: reset count less vdd_sw's settling | at least 0 ns | 24.4 ns | ss_cold | schematic | power_switch |
-| power_switch_state: code and cal_err bits changed by exit and entry | 0 bits | 0 | ss_cold, ff_hot | schematic | power_switch |
-
-The strip's own configuration (signoff/strip.toml) ends SIGNOFF PASS in the same run: zero DRC errors
-in the kit's deck (density and antenna rules not run), an LVS match of 162 devices and 22 ports, and
-the dead-time row met on the extracted strip alone at every corner (3.85 to 5.52 ns). Both planted
-faults of the column (long_hold_off, search_polarity) and the layout fault of the strip
-(gate_contact_spacing) are caught.
-
-Other printed figures from the same run:
-
-| Figure | Value | Where | Bench |
+| Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Searched code (distance from 0 and 63) | 5 (ff at -40 C), 8 (ff_hot), 16 (tt), 17 (sf_cold), 21 (fs_hot), 36 (ss_cold), 46 (ss at 105 C), 13 to 19 (tt samples) | | trim |
-| One LSB at the searched code | 84 to 85 ps at the fast corners, 52 to 58 ps at tt, sf_cold and fs_hot, 21 to 31 ps at the slow corners | | gate_gen at the code and the next, schematic, signoff sim |
-| Window width after the search | 10.2 ns (sf_cold) to 11.9 ns (fs_hot), 10.9 ns at tt | | trim |
-| Lead of arming over gate, worst pixel | 99 ps (fs_hot) to 442 ps (ss_cold) | | trim |
-| Worst bitline margin against vref in the column | 333 mV (sf_cold sample 7), 336 mV (ss_cold sample 1), 378 mV (tt) | | column |
-| Stored hit's rise after 10 us | 74 mV | ff_hot | retention |
-| Always-on logic's share of power-down current | 0.84 uA | ff_hot | pd_current |
-| Logic's share of active power | 35.6 uW, of which the always-on part 4.8 uW | tt | power |
-| Time points of the longest search trial | 935 to 1004 | every corner, sample and phase | trim |
+| gate_delay: trig to pixel 7 armed, searched code, every corner | 4.85 to 5.15 ns | 4.910 (ss_cold) to 5.139 ns (ff_hot) | schematic |
+| patterns: two patterns under mismatch, every corner | 0 bits | 0 in 39 of 40 runs; fs_hot sample 2 not measured ('timestep too small') | schematic |
+| dead_time | at most 15 ns | 5.52 ns (ss_cold) | extracted strip |
+| retention at ff_hot | 0 bits | 0 | extracted strip |
+| wake_up | at most 1000 ns | 697.1 ns (ff_hot) | schematic |
+| power_down at ff_hot | at most 2 uA | 1.256 uA | schematic |
+| active_power at tt | at most 200 uW | 195.8 uW | schematic |
+| rate_recovery | at most 3% | 0.94% (ff_hot) | model |
+| model_agreement | at most 3% | 0.72% (sf_cold) | model against schematic |
+| logic_routed, setup and hold slack at slow and fast | 0, at least 0 ns | 0; 0.324 ns setup, 0.123 ns hold | routed logic |
 
-The sampler, gate_gen and sense_amp figures come from their block benches on the schematic, run by
-`signoff sim` on 2026-12-21 (they carry no row): the sampler's decision lies -15.7 ps (tt), -0.6 ps
-(ss_cold) and -18.7 ps (ff_hot) from the replica's edge, and it resolves an edge 1 ps from balance in
-517 ps (tt), 1163 ps (ss_cold) and 341 ps (ff_hot). The crossings of the specification's ranges, with
-their figures, are in doc/crossings.md.
+"Schematic" means the schematic blocks with the extracted strip (pixels 0 to 3 and the sense
+amplifier, Magic, capacitance only) wherever a bench holds the column. The one row not measured
+everywhere (patterns at fs_hot sample 2) and the figures that miss a budget of the plan (a column
+run's CPU time, the trim's LSB at the fast corners, the edge jitter's noise term) are listed in
+signoff/pending, each with its attempts in doc/failures.md. All four planted faults are caught.
 
 The column, trim, wake and power benches co-simulate the RTL in Icarus through d_cosim, at a 1 ns
 precision with the outputs 100 ps after their inputs, and their decks step at most 0.5 ns (1 ns in
 the power bench's column deck), which puts the window edges within about 40 ps of those at 0.25 ns.
-Why each of these holds is in doc/failures.md.
 
-The whole `make test` from a clean clone with an empty HOME took 29 minutes on 8 cores (28 m 58 s,
-within the 30 minutes that CI aims at). In that run a column run took 120 s on average and 145 s at
-most, a trim run at most 245 s, a wake run at most 341 s and the power bench 579 s, all with the
-machine loaded. Alone on one core, a column run at tt takes 101 s, over its budget of 90 s; that
-miss and the trim's LSB at the fast corners are listed in signoff/pending.
+The whole `make test` from a clean clone with an empty HOME took 30 m 54 s on 8 cores in that run
+(234 core-minutes), 54 s over the 30 minutes that CI aims at, which signoff/pending lists. A run at
+the commit before it took 32 m 44 s, because the DAC fault was then judged at all five corners.
+The power bench sets the end: signoff starts it only once every column, trim, wake, gate-line,
+dead-time, power-down and retention run has started, 20.6 minutes in, and it then takes 9.8
+minutes. In the run at c7ec015 a column run took 127 s on average and 142 s at most, a trim run at
+most 243 s, a wake run at most 369 s, a model_gate or model_rate run at most 45 s and the logic flow
+253 s, all with the machine loaded. Alone on one core a column run at tt took 101 s earlier on
+2026-12-21 and 150 s on the same deck later that day, so the machine's speed moved by half between
+runs; the column's own budget of 90 s is missed either way and is listed too.
 
 ## Running it
 
@@ -179,5 +143,9 @@ On a fresh machine, each of these two commands does all of its own set-up:
 and `make strip-plot` redraws doc/strip_layout.png, `make logic-bench` and `make logic-reset` run the
 control logic's own testbenches in Icarus, `make stimulus` regenerates the column bench's stimulus
 from its seed, and `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges (doc/crossings.md). `signoff sim signoff/kiln_gate.toml BENCH --corner tt`
-runs one bench while designing.
+specification's ranges (doc/crossings.md). `make logic-flow` takes both logic parts through the kit's
+OpenROAD flow alone. The datasheet's figures outside the sign-off come from `make jitter` (the window
+edge's jitter estimate at every corner), `make offset` (the sense amplifier's offset under mismatch)
+and `make plots`, which redraws the datasheet's plots from the last `signoff run` in
+build/signoff/kiln_gate and installs matplotlib for that alone in build/plotenv.
+`signoff sim signoff/kiln_gate.toml BENCH --corner tt` runs one bench while designing.

@@ -142,6 +142,8 @@ Each entry gives the symptom, its cause and the fix, block by block.
 
 **Power bench the last job of CI.** The clean-clone run of 2026-12-21 took 31.5 minutes, and for its last 200 s only the power bench ran: its logic deck (both logic netlists, about 1 s of a loaded core a nanosecond) took 600 s after the column deck's 205 s. The logic deck used to start at 500 ns, in the state the wake-up leaves, and spent 140 ns on the frame before the measured microsecond. It now starts at 640 ns in exposure (.ic on the job and request flops), which the column deck's logic has reached by then, and takes about 400 s; the logic's share moved from 35.64 to 35.61 uW (power bench, tt, schematic). make test also runs the strip's configuration beside the column's. The next clean-clone run took 29 minutes (28 m 58 s, commit 83c42ae), with the power bench at 579 s.
 
+**CI over 30 minutes with the model and the flow (open).** With the model benches, the logic flow and the DAC fault added, the clean-clone run took 32 m 44 s on 8 cores at 4de337a (241 core-minutes) and 30 m 54 s at c7ec015 (234 core-minutes), against 27 m 41 s before them (204 core-minutes, cf6621b). The ten model runs (at most 45 s each) and the flow (253 s) fill cores that stood idle beside the power bench, but signoff starts the power bench only once every column, trim, wake, gate-line, dead-time, power-down and retention run has started, about 20 minutes in, and it then takes about 10 minutes, so the end follows from the work ahead of it. The DAC fault first reran model_agreement at all five corners two at a time, 134 s after the sign-off's last run; it is now judged on model_agreement_tt, and all three faults take 28 s. The power-switch rows now go ahead of the retention margin's runs, which took another minute off the end. A looser reltol (2e-3) in the power bench's logic deck saved only 10% of its time and moved the logic's charges by 6%, so it was not kept. The next lever is the wake-up hold-off: every co-simulated deck spends its first 480 ns in it, a quarter of a column run's time points, and a shorter count would need the wake bench to show the bias settled sooner at every corner.
+
 ## Strip layout
 
 **Extracted pixel never set its latch.** In the first drawn strip the dead_time bench (tt, extracted) pulled sn only to 0.21 V and det never rose, so the pixel re-armed only in the next window (48.9 ns). Every inner net of the pixel carried 15 to 20 fF of wiring, against a few fF of gates, because each net had a track of its own in every channel and a test 0.05 um too strict threw away every riser place between the column lines, so all risers went to the right half of the tile. The risers now go to the free place nearest the middle of their terminals, nets of one channel share a track where their spans leave room, and the pixel shrank from 57 to 37 um.
