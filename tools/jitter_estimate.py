@@ -7,6 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveform import WaveformError, read_table  # noqa: E402
+
 # Drift below 1 kHz is left to the trim: a burst is searched again long before it builds up.
 LOWEST_HZ = 1e3
 
@@ -22,22 +25,15 @@ class JitterError(Exception):
 
 def read_spectrum(path):
     """(frequencies, densities) from a two-column wrdata file with its header line."""
-    path = Path(path)
-    if not path.is_file():
-        raise JitterError(f"{path} is missing")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise JitterError(f"{path} holds no spectrum")
-    frequency, density = [], []
-    for number, words in enumerate(rows[1:], start=2):
-        try:
-            f, value = (float(word) for word in words)
-        except ValueError:
-            raise JitterError(f"{path}:{number}: not two numbers: {' '.join(words)}") from None
-        if not (math.isfinite(f) and math.isfinite(value)) or value < 0:
-            raise JitterError(f"{path}:{number}: not a noise density: {' '.join(words)}")
-        frequency.append(f)
-        density.append(value)
+    try:
+        table = read_table(path)
+    except WaveformError as error:
+        raise JitterError(str(error)) from None
+    if len(table) != 2:
+        raise JitterError(f"{path}: {len(table)} columns, not a frequency and a density")
+    frequency, density = table.values()
+    if any(value < 0 for value in density):
+        raise JitterError(f"{path}: a noise density is negative")
     if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
         raise JitterError(f"{path}: frequencies do not rise")
     return frequency, density

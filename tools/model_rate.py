@@ -32,15 +32,13 @@ FAILURE_PATTERNS = command_bench.FAILURES + (
     re.compile(r"^\s*\.meas\b.*\bfailed", re.I | re.M),
 )
 
-MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
-
 
 def check_log(text, deck):
     command_bench.check_log(text, deck, FAILURE_PATTERNS)
 
 
 def parse_measures(text, names, deck):
-    return command_bench.parse_values(text, names, deck, MEASURE)
+    return command_bench.parse_values(text, names, deck)
 
 
 def strip_probes(deck_text, netlist_text):
