@@ -24,7 +24,8 @@ xni iref iref nsrc vss sg13_lv_nmos w=5u l=4u ng=10 as=1.7p ad=1.7p ps=10.68u pd
 * Clamp: holds the pin below about vdd plus a threshold once the path is open, which also
 * keeps the operating-point search off absurd pin voltages with an ideal source on the pin.
 xicl iref iref vdd vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 10u/0.13u: a few mV at 13 uA with the full vdd on its gate, opens every iref copy in power-down
+* 10u/0.13u: a few mV at 15 uA (the pin and its DAC and vcas copies) with the full vdd on its gate,
+* opens every iref copy in power-down
 xsw nsrc pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * DAC reference: 3 uA into a diode of 23 DAC units
@@ -57,6 +58,10 @@ xs6 db5 trim5 vbn vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=1
 
 * starving bias: 12 units carry the DAC current, about 0.5 uA each at code 32 (tt)
 xnb vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=12 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 0.6 pF on vbn: the two starvers' sources fall to vss when a window starts and pull vbn down
+* through their gate capacitance. Without it vbn dipped 70 mV for the whole arming ramp (gate_gen
+* at ff_hot), so the edge depended on how the dip recovered rather than on the DAC current.
+xcb vbn vss cap_cmim w=20u l=20u
 xboff vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * vcas: replica of the pixel cascode on 2 uA
@@ -109,20 +114,26 @@ xwp win qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 * The starver sits on the ramp and the switch under it, because with the switch on top the
 * ramp shares its charge with the long starver's channel and the delay collapses.
 * The precharge devices (0.3u/0.13u) clear the line unstarved in well under a nanosecond.
+* Only the two taps before the arming edge are starved from vbn. Between windows their sources
+* are held at vbn, because a floating source crept up for hundreds of ns through the starver
+* and the next window's first edge then came up to 90 ps late (memory bench, ff_hot, code 8).
 * arming tap
-* 6 units, 3.6 fF: the cathode arms at 5.0 ns near code 20 (tt)
+* 6 units, 4.9 fF: the cathode arms at 5.0 ns near code 20 (tt)
 xl1p r1 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl1s r1 vbn s1 vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xl1n s1 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc1 r1 vss cap_cmim w=1.55u l=1.55u
+* 0.3u/0.13u: returns the starver's channel to vbn within a few ns after the window
+xl1h s1 qb vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1 r1 vss cap_cmim w=1.81u l=1.81u
 xi1n o1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1p o1 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * clamp release tap, in parallel with the arming tap
-* 6 units, 2.7 fF: a fixed fraction of the arming delay, off_h falls 0.4 to 1 ns before arming
+* 6 units, 3.7 fF: a fixed fraction of the arming delay, off_h falls 0.4 to 1 ns before arming
 xl0p r0 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl0s r0 vbn s0 vss sg13_lv_nmos w=3u l=4u ng=6 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xl0n s0 q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc0 r0 vss cap_cmim w=1.35u l=1.35u
+xl0h s0 qb vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc0 r0 vss cap_cmim w=1.58u l=1.58u
 xi0n o0 r0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi0p o0 r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * arm pulse end
@@ -135,26 +146,29 @@ xc5 rp vss cap_cmim w=1.14u l=1.14u
 xi5n ap rp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi5p ap rp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * window end, first stage
-* 15 units and no MIM: the shortest stage this structure makes, about 1.7 ns (tt)
+* One unit on the iref pin and no MIM, about 1 ns (tt). On 15 units of vbn its ramp kicked vbn
+* by 65 mV at every window's end, and 2.4 mV of that was left when the next window started.
 xl2p r2 o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl2s r2 vbn s2 vss sg13_lv_nmos w=7.5u l=4u ng=15 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xl2s r2 iref s2 vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl2n s2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2n o2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p o2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * window end tap
-* One unit on the iref pin and 9.8 fF: about 9 ns (tt); gate falls, then off_h rises and vq falls.
+* One unit on the iref pin and 10.3 fF: about 10 ns (tt); gate falls, then off_h rises and vq falls.
 * Starved from the pin and not from the DAC, so the window keeps its width at every code. On the
 * DAC it followed the trim, and the search left it 10.6 to 13.8 ns wide over the corners.
 xl3p r3 o2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl3s r3 iref s3 vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl3n s3 o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc3 r3 vss cap_cmim w=2.55u l=2.55u
+xc3 r3 vss cap_cmim w=2.62u l=2.62u
 xi3n o3 r3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi3p o3 r3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * latch clear
-* 15 units and no MIM: about 2 ns, after off_h and vq have turned. The ramp clears the latch directly.
+* One unit on the iref pin and the smallest MIM: about 2 ns, after off_h and vq have turned. The
+* ramp clears the latch directly. It is off vbn for the same reason as the window end's first stage.
 xl4p r4 o3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xl4s r4 vbn s4 vss sg13_lv_nmos w=7.5u l=4u ng=15 as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xl4s r4 iref s4 vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc4 r4 vss cap_cmim w=1.14u l=1.14u
 xl4n s4 o3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tap buffers

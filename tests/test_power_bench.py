@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import power_bench as bench  # noqa: E402
+import waveform  # noqa: E402
 
 
 def points(pwl):
@@ -131,6 +132,28 @@ def test_strobes_are_counted_inside_the_window_only(tmp_path):
     # the pulses cross 0.6 V at 409.5, 429.5, ... 749.5 ns, and five of them after 650 ns
     assert bench.read_strobes(table, 1.2, 650e-9, 1650e-9) == 5
     assert bench.read_strobes(table, 1.2, 0, 500e-9) == 5
+
+
+def test_windows_are_counted_by_the_rising_edges_of_win(tmp_path):
+    table = tmp_path / "out.txt"
+    rows = ["time win"]
+    for step in range(0, 1800):
+        t = step * 1e-9
+        # a window of 11 ns every 50 ns from 600 ns to 1400 ns
+        high = (t % 50e-9) < 11e-9 and (600e-9 <= t < 1401e-9)
+        rows.append(f"{t:.6e} {1.2 if high else 0.0}")
+    table.write_text("\n".join(rows) + "\n")
+    # rises cross 0.6 V half a step after 600, 650, ... 1400 ns
+    assert bench.count_windows(table, 1.2, 650e-9, 1650e-9) == 15
+    assert bench.count_windows(table, 1.2, 650e-9, 1350e-9) == 14
+    assert bench.count_windows(table, 1.2, 0, 620e-9) == 1
+
+
+def test_windows_need_a_win_column(tmp_path):
+    table = tmp_path / "out.txt"
+    table.write_text("time dvalid\n0 0\n1e-9 1.2\n")
+    with pytest.raises(waveform.WaveformError):
+        bench.count_windows(table, 1.2, 0, 1e-9)
 
 
 def test_without_signoff_the_bench_fails(monkeypatch):

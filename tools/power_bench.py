@@ -13,10 +13,13 @@ import command_bench  # noqa: E402
 import waveform  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 
-# one microsecond of steady exposure: 20 windows, 8 detections, a read and a frame
+# One microsecond of exposure with a read: 20 triggers, of which the read shuts out the last four,
+# so 16 windows, 8 detections, a read and a frame.
 T_FROM = 650e-9
 T_TO = 1650e-9
 T_END = 1650e-9
+# Full gating: the 14 trigger periods before the read, every one a window, with 7 detections.
+FULL_TO = 1350e-9
 
 # ports, as times in ns; the first request comes 525 ns after the reset's release at 15 ns
 RESET = [(2, 15)]
@@ -212,6 +215,14 @@ def read_strobes(path, vdd, start, stop):
     return sum(1 for moment in rises if start <= moment <= stop)
 
 
+def count_windows(path, vdd, start, stop):
+    """Windows opened from start to stop, as rising edges of win."""
+    table = waveform.read_table(path)
+    rises = waveform.crossings(waveform.column(table, "time"), waveform.column(table, "win"),
+                               vdd / 2, rising=True)
+    return sum(1 for moment in rises if start <= moment < stop)
+
+
 def run_deck(directory, name, text):
     return command_bench.run_deck(directory, name, text, FAILURE_PATTERNS)
 
@@ -292,6 +303,8 @@ quit
 .tran 2n {T_END * 1e9:g}n 0 1n
 .meas tran i_vdd avg i(vdd) from={T_FROM * 1e9:g}n to={T_TO * 1e9:g}n
 .meas tran i_vddh avg i(vddh) from={T_FROM * 1e9:g}n to={T_TO * 1e9:g}n
+.meas tran i_vdd_full avg i(vdd) from={T_FROM * 1e9:g}n to={FULL_TO * 1e9:g}n
+.meas tran i_vddh_full avg i(vddh) from={T_FROM * 1e9:g}n to={FULL_TO * 1e9:g}n
 .end
 """
 
@@ -379,13 +392,19 @@ def main():
         root = Path.cwd()
 
         column_log = run_deck(directory, "power_column", column_deck(header, netlist, root, vdd))
-        column = parse_measures(column_log, ["i_vdd", "i_vddh"])
+        column = parse_measures(column_log, ["i_vdd", "i_vddh", "i_vdd_full", "i_vddh_full"])
         column_uw = supply_power_uw({"vdd": column["i_vdd"], "vddh": column["i_vddh"]},
                                     {"vdd": vdd, "vddh": vddh})
+        column_full_uw = supply_power_uw({"vdd": column["i_vdd_full"], "vddh": column["i_vddh_full"]},
+                                         {"vdd": vdd, "vddh": vddh})
 
         strobes = read_strobes(directory / "column_outputs.txt", vdd, T_FROM, T_TO)
         if strobes != 8:
             raise BenchError(f"column deck: {strobes} dvalid pulses in the measured microsecond, not 8")
+        windows = count_windows(directory / "column_outputs.txt", vdd, T_FROM, T_TO)
+        full_windows = count_windows(directory / "column_outputs.txt", vdd, T_FROM, FULL_TO)
+        if full_windows != 14:
+            raise BenchError(f"column deck: {full_windows} windows before the read, not 14")
         table = waveform.read_table(directory / "column_outputs.txt")
         replay = {}
         for name in REPLAYED:
@@ -406,6 +425,9 @@ def main():
         currents = {source: composed_charge(charge[f"q_idle_{source}"], charge[f"q_tail_{source}"]) / period
                     for source in ("always", "switched")}
         logic_uw = supply_power_uw(currents, {"always": vdd, "switched": vdd})
+        # the idle stretch is two trigger periods of exposure, which full gating repeats
+        idle = {source: charge[f"q_idle_{source}"] / (CUT_FROM - IDLE_FROM) for source in ("always", "switched")}
+        logic_full_uw = supply_power_uw(idle, {"always": vdd, "switched": vdd})
         always_on_uw = supply_power_uw({"always": currents["always"]}, {"always": vdd})
     except (BenchError, waveform.WaveformError, OSError) as error:
         print(f"power_bench: {error}", file=sys.stderr)
@@ -415,6 +437,8 @@ def main():
     print(f"logic_uw = {logic_uw:.3f}")
     print(f"always_on_uw = {always_on_uw:.3f}")
     print(f"power_uw = {column_uw + logic_uw:.3f}")
+    print(f"windows = {windows}")
+    print(f"full_gating_uw = {column_full_uw + logic_full_uw:.3f}")
     return 0
 
 
