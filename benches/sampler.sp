@@ -24,7 +24,7 @@ xs d clk q vdd 0 kiln_sampler
 * next stage: one flip-flop input of the logic
 xwq q 0 cparasitic c=3f
 
-.save v(din) v(d) v(clk) v(q) v(vdd) v(xs.outp) v(xs.outn)
+.save v(din) v(d) v(clk) v(q) v(vdd) v(xs.na) v(xs.nb)
 
 .control
 * balance point by bisection on the data edge: q low means the edge came before the decision
