@@ -4,7 +4,7 @@
 
 * ref path
 * The same three stages as the replica's readout (sense inverter, buffer, return wire driver) with
-* the same loads, so ref reaches the arbiter through what the replica's edge goes through and
+* like loads, so ref reaches the arbiter through what the replica's edge goes through and
 * the two delays follow each other over process, supply and temperature. Only the cascode and
 * the cathode's own rise stay outside the match.
 * sense inverter copy, 0.3u/0.3u as in the replica, loaded by a dummy keeper gate
@@ -16,8 +16,11 @@ xr2n rb ra vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xr2p rb ra vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xr3n rc rb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xr3p rc rb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 51 fF, the return wire's estimate
-xrw rc vss cap_cmim w=5.83u l=5.83u
+* 35 fF, less than the return wire's 51 fF on purpose: ref then arrives about 40 ps (tt) sooner
+* than a replica edge that left at the same time, which sets the search about half an LSB
+* earlier. The search keeps a bit while the edge is late, so without it the edge landed up to a
+* whole LSB after its threshold (21 to 69 ps late over the corners, trim bench, schematic).
+xrw rc vss cap_cmim w=4.83u l=4.83u
 
 * arbiter
 * Cross-coupled NOR gates: the first input to fall wins and holds until both are high again.

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from wake_check import busy_at_requests, wake_time_ns, window_delays  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+from wake_check import busy_at_requests, wake_time_ns, window_delays, worst_error_ps  # noqa: E402
 
 
 def trace(delays_ns, period=50e-9, first=100e-9, vdd=1.2, vddh=3.3):
@@ -55,3 +56,15 @@ def test_frame_while_busy_is_caught():
     late = [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.2, 1.2]
     assert busy_at_requests(time, early, busy, 1.2) == [pytest.approx(100.5e-9)]
     assert busy_at_requests(time, late, busy, 1.2) == []
+
+
+def test_worst_error_keeps_its_sign_in_either_order():
+    time, trig, cathode = trace([5.06, 4.88, 5.0])
+    assert worst_error_ps(window_delays(time, trig, cathode, 1.2, 3.3)) == pytest.approx(-120, abs=0.5)
+    time, trig, cathode = trace([4.95, 5.13, 5.0])
+    assert worst_error_ps(window_delays(time, trig, cathode, 1.2, 3.3)) == pytest.approx(130, abs=0.5)
+
+
+def test_worst_error_needs_a_window():
+    with pytest.raises(WaveformError):
+        worst_error_ps([])

@@ -38,6 +38,14 @@ def wake_time_ns(delays, pd_fall):
     return (settled[0] + settled[1] * 1e-9 - pd_fall) * 1e9
 
 
+def worst_error_ps(delays):
+    """The largest distance from 5.0 ns of any window, in ps, signed; no window is an error."""
+    if not delays:
+        raise WaveformError("no window after busy fell")
+    worst = max((delay - TARGET_NS for _, delay in delays), key=abs)
+    return worst * 1e3
+
+
 def busy_at_requests(time, frame, busy, vdd):
     """Frame rises that found busy high; the logic drops those requests."""
     return [moment for moment in crossings(time, frame, vdd / 2) if value_at(time, busy, moment) > vdd / 2]
@@ -60,6 +68,13 @@ def main():
         if dropped:
             raise WaveformError(f"busy is high when frame rises at {dropped[0] * 1e9:.1f} ns, the request is lost")
         delays = window_delays(time, column(table, "trig"), column(table, "cath7"), vdd, vddh, falls[-1])
+        # every window admitted once busy has fallen after the wake-up
+        released = [moment for moment in crossings(time, column(table, "busy"), vdd / 2, rising=False)
+                    if moment > falls[-1]]
+        if not released:
+            raise WaveformError("busy never falls after pd falls")
+        first_error = worst_error_ps(window_delays(time, column(table, "trig"), column(table, "cath7"),
+                                                   vdd, vddh, released[0]))
         # pd closes a window in flight: 3 ns after pd rises the cathode is clamped and gate is low
         closed_cathode = value_at(time, column(table, "cath7"), rises[0] + 3e-9)
         closed_gate = value_at(time, column(table, "gate"), rises[0] + 3e-9)
@@ -72,6 +87,7 @@ def main():
     if delays:
         print(f"last_delay_ns = {delays[-1][1]:.6g}")
     print(f"wake_ns = {wake_time_ns(delays, falls[-1]):.6g}")
+    print(f"after_busy_error_ps = {first_error:.6g}")
     return 0
 
 
