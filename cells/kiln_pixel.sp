@@ -35,23 +35,29 @@ xdetn det detb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xdetp det detb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * hold-off: slow fall of d1b after det rises, fast rise when det clears
-* The long device hangs from d1b with its gate on vdd, so det sees only a small switch
-* and cannot kick d1b through a large gate. 0.15u/7u: about 2 ns at tt. The 14u device of the
-* first cut pushed the re-arm past the window's end at ss, 1.08 V and 105 C on the drawn strip.
-xhol d1b vdd dhx vss sg13_lv_nmos w=0.15u l=7u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The switch sits on d1b and the long device under it, with its gate on vdd, so d1b can only be
+* pulled down. With the long device on d1b, its channel formed from below at every detection and
+* kicked d1b 0.6 V above vdd. The long device's channel still shares charge with d1b when the
+* switch closes, so it is kept short and d1b carries a MOS capacitor that swamps that share.
 * 0.3u/0.13u switch, and a pull-up that restores d1b within about 0.2 ns when det clears
-xhon dhx det vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhon d1b det dhx vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhop d1b det vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.15u/2.5u: about 1.5 ns from det to rch at tt against the capacitor below
+xhol dhx vdd vss vss sg13_lv_nmos w=0.15u l=2.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 1u/1u gate on d1b: about 12 fF while d1b is above the threshold, over the whole slow edge
+xhcap vss d1b vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.3u/0.13u: sharpens the slow d1b edge for the shifter
 xrcn rch d1b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrcp rch d1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * pulse width: clrb falls slowly after rch rises and clears det, which ends the pulse
-* 0.15u/4u from clrb, gate on vdd as in the hold-off: about 1 ns of recharge at tt
-xpwl clrb vdd dpx vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3u/0.13u switch and pull-up, as in the hold-off
-xpwn dpx rch vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Switch on clrb and a short long device under it, as in the hold-off
+xpwn clrb rch dpx vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpwp clrb rch vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.15u/1.2u against the capacitor below: about 1 ns of recharge at tt
+xpwl dpx vdd vss vss sg13_lv_nmos w=0.15u l=1.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 1u/0.5u gate on clrb, about 6 fF
+xpcap vss clrb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * recharge level shifter, static only while idle
 * 2u/0.45u against a 0.3u/2u load: MR's gate falls within about 0.5 ns at ss_cold with 1.08 V on the pull-down

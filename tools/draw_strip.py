@@ -566,11 +566,13 @@ def pixel_tile():
             mos("nmosHV", "rch_hb", "rch", "vss", "2u", hv),
             tap("ptap", "vss"),
         ], gap=0.9),
-        # d1b sets the hold-off time, so all five of its terminals meet in the channel above this row
+        # d1b's capacitor, the recharge inverter and the level shifter's pull-down meet d1b in the
+        # channel above this row
         Row("nlv", [
-            mos("nmos", "dhx", "vdd", "d1b", "0.15u", "7u", flip=True),
+            mos("nmos", "vss", "d1b", "vss", "1u", "1u"),
             mos("nmos", "rch", "d1b", "vss", "0.3u", lv),
             mos("nmosHV", "rch_h", "d1b", "vss", "1u", hv),
+            mos("nmos", "vss", "clrb", "vss", "1u", "0.5u"),
         ], gap=0.6),
         # det, inv and rch each meet in the channel between the two logic rows
         Row("plv", [
@@ -594,10 +596,12 @@ def pixel_tile():
             mos("nmos", "dl1", "clrb", "dl2", "0.3u", lv, flip=True),
             mos("nmos", "detb", "gate", "dl1", "0.3u", lv, flip=True),
             mos("nmos", "det", "detb", "vss", "0.3u", lv),
-            mos("nmos", "dhx", "det", "vss", "0.3u", lv, flip=True),
+            # the hold-off switch and its long device, with dhx kept in the channel below
+            mos("nmos", "d1b", "det", "dhx", "0.3u", lv, flip=True),
+            mos("nmos", "dhx", "vdd", "vss", "0.15u", "2.5u", flip=True),
             mos("nmos", "stk", "det", "vss", "0.6u", lv, flip=True),
-            mos("nmos", "dpx", "rch", "vss", "0.3u", lv, flip=True),
-            mos("nmos", "clrb", "vdd", "dpx", "0.15u", "4u"),
+            mos("nmos", "clrb", "rch", "dpx", "0.3u", lv, flip=True),
+            mos("nmos", "dpx", "vdd", "vss", "0.15u", "1.2u", flip=True),
             tap("ptap", "vss"),
         ], gap=0.5),
         Row("res", [
