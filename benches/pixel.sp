@@ -77,4 +77,11 @@ xpix cath vq arm_hb off_h vcas gate rst_b rsel bl vdd vddh 0 kiln_pixel
 .meas tran bl_v find v(bl) at=159n
 .meas tran vcas_v find v(vcas) at=5n
 
+* hold-off and pulse-width nodes over all three windows, both detections included
+.meas tran d1b_peak_v max v(xpix.d1b) from=15n to=140n
+.meas tran clrb_peak_v max v(xpix.clrb) from=15n to=140n
+.meas tran d1b_over_vdd_v param='d1b_peak_v - vdd'
+.meas tran clrb_over_vdd_v param='clrb_peak_v - vdd'
+.meas tran node_over_vdd_v param='max(d1b_over_vdd_v, clrb_over_vdd_v)'
+
 .end
