@@ -147,7 +147,19 @@ CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 OFFSET_CORNERS := tt ss_cold ff_hot
 PLOT_ENV := build/plotenv
 
-.PHONY: jitter offset plots
+.PHONY: jitter offset plots margin-mismatch
+
+# gate_delay_margin_mismatch with all eight samples, on the configuration's draw and on a second
+# one; the sign-off runs four. Each run's table stays in build/margin.
+MARGIN_SEEDS := default 4242
+
+margin-mismatch: setup all layout
+	@mkdir -p build/margin; status=0; for seed in $(MARGIN_SEEDS); do \
+	    flag=$$( [ $$seed = default ] || echo "--seed $$seed" ); \
+	    signoff sim signoff/kiln_gate.toml trim --corner ss_cold,ff_hot --samples 8 $$flag \
+	        --out build/margin/$$seed -j 4 > build/margin/$$seed.log 2>&1 || status=1; \
+	    cat build/margin/$$seed.log; \
+	done; exit $$status
 
 jitter: setup all
 	@for corner in $(CORNERS); do \

@@ -1,4 +1,4 @@
-* jitter: noise of the arming ramp's starved current and of the sampler's input pair, for the edge jitter estimate
+* jitter: noise of the arming ramp's starved current and of the arbiter's input device, for the edge jitter estimate
 
 .param code=32
 .include ../cells/kiln_gate_gen.sp
@@ -65,14 +65,13 @@ vthreshold held 0 {vdd/2}
 vsense held drain 0
 hramp ramp_noise 0 vsense 1e6
 
-* One input device of the sampler copied at its decision point: gate and drain at vdd/2, source
-* on the tail's level while the clock is high. Its input-referred noise comes from vgate.
+* One input device of the arbiter's NOR gates copied at its switching point, gate and drain at
+* vdd/2. Its input-referred noise comes from vgate.
 vgate gin 0 dc {vdd/2} ac 1
-xinput idrain gin itail 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinput idrain gin 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 vidrain iheld 0 {vdd/2}
 visense iheld idrain 0
 hinput input_noise 0 visense 1e6
-vitail itail 0 0.1
 
 .control
 op
@@ -95,11 +94,11 @@ let half = v(vdd)[0] / 2
 set halfv = "$&half"
 meas tran q_rise when v(xgen.q)=$halfv rise=1
 meas tran ramp_cross when v(xgen.r1)=$halfv fall=1
-meas tran ck_rise when v(xsamp.ck)=$halfv rise=1
+meas tran ck_rise when v(xsamp.rc)=$halfv fall=1
 meas tran rep_cross when v(rep)=$halfv fall=1
-let split = abs(v(xsamp.outp) - v(xsamp.outn))
+let split = abs(v(xsamp.na) - v(xsamp.nb))
 meas tran decided when split=$halfv rise=1
-let decide_ns = (decided - ck_rise) * 1e9
+let decide_ns = (decided - rep_cross) * 1e9
 let ramp_ns = (ramp_cross - q_rise) * 1e9
 let dramp = deriv(v(xgen.r1))
 let drep = deriv(v(rep))

@@ -9,7 +9,7 @@ kiln-gate trim: search co-simulated with the column, then the gate delay at the 
 
 * The logic holds busy for up to 500 ns after reset and drops a request raised meanwhile,
 * so cal comes at 550 ns.
-.param t_cal=550n t_frame=2200n t_measure=2300n
+.param t_cal=550n t_frame=2200n t_measure=2300n t_read=2330n
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -33,7 +33,8 @@ vcal cal_s 0 pwl(0 0 {t_cal-0.05n} 0 {t_cal+0.05n} {vdd} {t_cal+19.95n} {vdd} {t
 rcal cal_s cal 200
 vframe frame_s 0 pwl(0 0 {t_frame-0.05n} 0 {t_frame+0.05n} {vdd} {t_frame+19.95n} {vdd} {t_frame+20.05n} 0)
 rframe frame_s frame 200
-vread read 0 0
+vread read_s 0 pwl(0 0 {t_read-0.05n} 0 {t_read+0.05n} {vdd} {t_read+19.95n} {vdd} {t_read+20.05n} 0)
+rread read_s read 200
 vpd pd 0 0
 * trig and ref in two bursts, one through the search and one into the measured window, since
 * a trigger costs the column a few hundred Newton iterations; busy fell at 2.08 us after the
@@ -55,24 +56,40 @@ xw_dvalid dvalid 0 cparasitic c=10f
 xw_busy busy 0 cparasitic c=10f
 xw_err cal_err 0 cparasitic c=10f
 
-xspad0 cath0 anode 0 spad
-xspad1 cath1 anode 0 spad
-xspad2 cath2 anode 0 spad
-xspad3 cath3 anode 0 spad
-* Photons between arming and gate rising in the measured window must be stored (5.2, 5.45 and
-* 5.6 ns after trig). They go to pixels outside the drawn strip, whose extracted netlist has no
-* mem node to probe. Pixel 7 stays dark and must read empty.
-vph4 ph4 0 pwl(0 0 {t_measure+5.45n} 0 {t_measure+5.55n} 1 {t_measure+5.75n} 1 {t_measure+5.85n} 0)
-vph5 ph5 0 pwl(0 0 {t_measure+5.2n} 0 {t_measure+5.3n} 1 {t_measure+5.5n} 1 {t_measure+5.6n} 0)
+* The measured window's photons, read back through dout. Between arming and gate rising (5.2,
+* 5.45 and 5.6 ns after trig) on drawn pixels 0 to 2 and schematic pixels 4 to 6, and 1 ns before
+* the window's nominal end (14 ns) on pixel 3: all stored. Pixel 7 sees one photon at 4.6 ns,
+* before it is armed, and one 1 ns after gate falls: neither is stored.
+vph0 ph0 0 pwl(0 0 {t_measure+5.2n} 0 {t_measure+5.3n} 1 {t_measure+5.5n} 1 {t_measure+5.6n} 0)
+vph1 ph1 0 pwl(0 0 {t_measure+5.45n} 0 {t_measure+5.55n} 1 {t_measure+5.75n} 1 {t_measure+5.85n} 0)
+vph2 ph2 0 pwl(0 0 {t_measure+5.6n} 0 {t_measure+5.7n} 1 {t_measure+5.9n} 1 {t_measure+6.0n} 0)
+vph3 ph3 0 pwl(0 0 {t_measure+14n} 0 {t_measure+14.1n} 1 {t_measure+14.3n} 1 {t_measure+14.4n} 0)
+vph4 ph4 0 pwl(0 0 {t_measure+5.2n} 0 {t_measure+5.3n} 1 {t_measure+5.5n} 1 {t_measure+5.6n} 0)
+vph5 ph5 0 pwl(0 0 {t_measure+5.45n} 0 {t_measure+5.55n} 1 {t_measure+5.75n} 1 {t_measure+5.85n} 0)
 vph6 ph6 0 pwl(0 0 {t_measure+5.6n} 0 {t_measure+5.7n} 1 {t_measure+5.9n} 1 {t_measure+6.0n} 0)
+* Pixel 7's late photon follows gate itself: gate delayed by 1 and 1.2 ns through ideal lines
+* gives a 200 ps pulse 1 ns after gate falls, let through in the measured window alone.
+bgate gs 0 v = v(xcol.gate) / {vdd}
+tgate1 gs 0 gd1 0 z0=50 td=1n
+rgate1 gd1 0 50
+tgate2 gs 0 gd2 0 z0=50 td=1.2n
+rgate2 gd2 0 50
+vlate late 0 pwl(0 0 {t_measure+8n} 0 {t_measure+8.1n} 1 {t_measure+30n} 1 {t_measure+30.1n} 0)
+vph7a ph7a 0 pwl(0 0 {t_measure+4.6n} 0 {t_measure+4.7n} 1 {t_measure+4.9n} 1 {t_measure+5.0n} 0)
+bph7 ph7 0 v = v(ph7a) + v(late) * (1 - v(gd1)) * v(gd2)
+xspad0 cath0 anode ph0 spad
+xspad1 cath1 anode ph1 spad
+xspad2 cath2 anode ph2 spad
+xspad3 cath3 anode ph3 spad
 xspad4 cath4 anode ph4 spad
 xspad5 cath5 anode ph5 spad
 xspad6 cath6 anode ph6 spad
-xspad7 cath7 anode 0 spad
+xspad7 cath7 anode ph7 spad
 
 .save v(vdd) v(vddh) v(trig) v(ref) v(frame) v(cath0) v(cath1) v(cath2) v(cath3) v(cath4) v(cath5) v(cath6)
 + v(cath7) v(xcol.gate) v(xcol.xpix4.mem) v(xcol.xpix5.mem) v(xcol.xpix6.mem) v(xcol.xpix7.mem)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(busy) v(cal_err) v(cal) v(samp) v(xcol.rep)
++ v(dout) v(dvalid) v(sae) v(xcol.bl) v(vref)
 
 * The analysis and the measures are started here and not by .tran and .meas lines, because in
 * batch mode ngspice would run a .tran line a second time after the control block, and the
@@ -81,12 +98,17 @@ xspad7 cath7 anode 0 spad
 * between a 1 ns and a 0.25 ns step, and by up to 40 ps between 0.5 and 0.25 ns (wake bench,
 * sf_cold), because the ramps' small nodes leave the truncation error to the largest step.
 .control
-tran 2n 2350n 0 0.5n
+tran 2n 2560n 0 0.5n
 
 * every time point of the search, for the trial count
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt cal busy code0 code1 code2 code3 code4 code5 samp xcol.rep
+
+* the read after the measured window
+let bl = v(xcol.bl)
+let gate = v(xcol.gate)
+wrdata read.txt dout dvalid sae bl vref gate
 
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2

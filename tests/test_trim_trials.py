@@ -50,12 +50,31 @@ def run(rows):
     return trim_trials.trials(table["time"], table["cal"], table["busy"], trim_trials.decode(table, VDD), VDD)
 
 
-def write(folder, rows):
+def write(folder, rows, bits=trim_trials.WINDOW_EDGE_BITS):
     lines = ["time cal busy code0 code1 code2 code3 code4 code5"]
     table = table_of(rows)
     for index in range(len(table["time"])):
         lines.append(" ".join(f"{table[name][index]:.6e}" for name in lines[0].split()))
     (folder / "trim.txt").write_text("\n".join(lines) + "\n")
+    write_read(folder / "read.txt", synthetic_read(bits))
+
+
+def synthetic_read(bits, bl_hit=0.45, bl_empty=1.2):
+    """A read of the given bits after one window: 20 ns a row, sae at 5 ns, dvalid from 10 to 20 ns."""
+    rows = [(0.0, 0, 0, 0, VDD, 0.84, 0.0), (9e-9, 0, 0, 0, VDD, 0.84, 0.0), (11e-9, 0, 0, 0, VDD, 0.84, VDD),
+            (25e-9, 0, 0, 0, VDD, 0.84, VDD), (27e-9, 0, 0, 0, VDD, 0.84, 0.0)]
+    for row, bit in enumerate(bits):
+        base = 20e-9 * row + 100e-9
+        bl = bl_hit if bit else bl_empty
+        for offset, sae, dvalid in ((0.0, 0, 0), (4.9e-9, 0, 0), (5.1e-9, VDD, 0), (9.9e-9, VDD, 0),
+                                    (10.1e-9, 0, VDD), (19.9e-9, 0, VDD)):
+            rows.append((base + offset, bit * VDD, dvalid, sae, bl, 0.84, 0.0))
+    return rows
+
+
+def write_read(path, rows):
+    path.write_text("time dout dvalid sae bl vref gate\n"
+                    + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
 
 
 def test_points_and_codes_of_each_trial():
@@ -111,3 +130,27 @@ def test_final_code_one_clock_before_busy_falls():
     found = run(rows)
     assert len(found) == 6
     assert found[-1][2] == 47
+
+
+def test_window_edge_read_counts_a_stored_late_photon(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path, search([100] * 6))
+    assert trim_trials.main() == 0
+    printed = capsys.readouterr().out
+    assert "window_edge_errors = 0" in printed
+    # hit at 0.45 V leaves 390 mV under 0.84 V, empty pixel 7 at 1.2 V leaves 360 mV over it
+    assert "window_edge_margin_mv = 360" in printed
+    # pixel 7 stored the photon after gate fell, and pixel 3 lost its hit at 14 ns
+    write(tmp_path, search([100] * 6), bits=[1, 1, 1, 0, 1, 1, 1, 1])
+    assert trim_trials.main() == 0
+    assert "window_edge_errors = 2" in capsys.readouterr().out
+
+
+def test_missing_read_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path, search([100] * 6))
+    (tmp_path / "read.txt").unlink()
+    assert trim_trials.main() == 1
+    assert "missing" in capsys.readouterr().out

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from column_check import figures as read_figures  # noqa: E402
 from waveform import WaveformError, column, crossings, read_table  # noqa: E402
 
 TRIALS = 6
@@ -13,6 +14,8 @@ TRIALS = 6
 MERGE_S = 2e-9
 # the code takes its searched value one clock before busy falls
 END_GUARD_S = 15e-9
+# the measured window stores a hit on pixels 0 to 6 and leaves pixel 7 empty
+WINDOW_EDGE_BITS = [1, 1, 1, 1, 1, 1, 1, 0]
 
 
 def decode(table, vdd):
@@ -57,6 +60,7 @@ def main():
         table = read_table(folder / "trim.txt")
         time = column(table, "time")
         found = trials(time, column(table, "cal"), column(table, "busy"), decode(table, vdd), vdd)
+        read = read_figures(read_table(folder / "read.txt"), WINDOW_EDGE_BITS, vdd)
     except WaveformError as error:
         print(f"Error: {error}")
         return 1
@@ -67,6 +71,8 @@ def main():
     print(f"search_points = {sum(points for *_, points in found)}")
     print(f"worst_trial_points = {max(points for *_, points in found)}")
     print(f"time_points = {len(time)}")
+    print(f"window_edge_errors = {read['errors']}")
+    print(f"window_edge_margin_mv = {read['bl_margin_mv']:.6g}")
     return 0
 
 
