@@ -1,0 +1,96 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import window_end_check  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+VDD = 1.2
+STEP = 20e-12
+OFFSETS = [round(-1.5e-9 + 0.1e-9 * step, 13) for step in range(16)] + [1e-9]
+
+
+def stored(offset):
+    """Known answer: full hit until 300 ps before the fall, none after 100 ps before it, linear between."""
+    share = min(max((offset + 0.3e-9) / 0.2e-9, 0.0), 1.0)
+    return VDD * share
+
+
+def bench(level=stored, offsets=OFFSETS, gate_falls=True):
+    """Table of a run on a 20 ps grid: windows 50 ns apart from 30 ns, gate falling 16 ns after each
+    trig edge, the memories reset from 28 ns after it, four photons a window."""
+    def index(moment):
+        return round(moment / STEP)
+
+    windows = (len(offsets) + 3) // 4
+    count = index(30e-9 + windows * 50e-9)
+    starts = [index(30e-9 + window * 50e-9) for window in range(windows)]
+    period = index(50e-9)
+    table = {"time": [number * STEP for number in range(count)]}
+    gate = [0.0] * count
+    reset = [0.0 if number < index(25e-9) else VDD for number in range(count)]
+    for start in starts:
+        if gate_falls:
+            gate[start + index(6e-9):start + index(16e-9)] = [VDD] * index(10e-9)
+        reset[start + index(28e-9):start + period] = [0.0] * (period - index(28e-9))
+    table["xcol.gate"] = gate
+    table["rst_b"] = reset
+    for pixel in window_end_check.PIXELS:
+        table[f"ph{pixel}"] = [0.0] * count
+        table[f"xcol.xpix{pixel}.mem"] = [VDD] * count
+    for number, offset in enumerate(offsets):
+        window, slot = divmod(number, 4)
+        pixel = 4 + slot
+        photon = starts[window] + index(16e-9 + offset)
+        table[f"ph{pixel}"][photon:photon + index(0.3e-9)] = [1.0] * index(0.3e-9)
+        end = starts[window] + index(28e-9)
+        table[f"xcol.xpix{pixel}.mem"][photon:end] = [level(offset)] * (end - photon)
+    return table
+
+
+def test_known_answer():
+    found = window_end_check.hits(bench(), VDD)
+    assert len(found) == 17
+    assert found[0][0] == pytest.approx(-1.5e-9, abs=STEP / 2)
+    result = window_end_check.figures(found, VDD, 0.7 * VDD)
+    assert result["read_threshold_v"] == pytest.approx(0.615, abs=1e-3)
+    assert result["last_hit_before_fall_ps"] == pytest.approx(197.5, abs=STEP * 1e12)
+    assert result["blur_ps"] == pytest.approx(33.3, abs=3)
+    assert result["hit_1ns_before_v"] == pytest.approx(0.0, abs=1e-6)
+    assert result["hit_1ns_after_v"] == pytest.approx(VDD, abs=1e-6)
+    assert result["hit_1ns_before_lost"] == 0
+    assert result["hit_1ns_after_stored"] == 0
+
+
+def test_photon_after_the_fall_that_stores_is_flagged():
+    def leaky(offset):
+        return 0.2 if offset > 0.5e-9 else stored(offset)
+    result = window_end_check.figures(window_end_check.hits(bench(leaky), VDD), VDD, 0.7 * VDD)
+    assert result["hit_1ns_after_stored"] == 1
+    assert result["hit_1ns_before_lost"] == 0
+
+
+def test_latest_crossing_is_taken():
+    def twice(offset):
+        # an early hit that was half lost must not move the end of capture
+        return 0.9 if abs(offset + 1.2e-9) < 1e-12 else stored(offset)
+    result = window_end_check.figures(window_end_check.hits(bench(twice), VDD), VDD, 0.7 * VDD)
+    assert result["last_hit_before_fall_ps"] == pytest.approx(197.5, abs=STEP * 1e12)
+
+
+def test_no_crossing_or_no_gate_fails():
+    with pytest.raises(WaveformError):
+        window_end_check.figures(window_end_check.hits(bench(lambda offset: 0.0), VDD), VDD, 0.7 * VDD)
+    with pytest.raises(WaveformError):
+        window_end_check.hits(bench(gate_falls=False), VDD)
+
+
+def test_missing_and_garbled_tables_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert window_end_check.main() == 1
+    (tmp_path / "window_end.txt").write_text("time xcol.gate\n0 0\n1e-9 nan\n2e-9 0\n")
+    assert window_end_check.main() == 1
+    assert "Error" in capsys.readouterr().out
