@@ -73,7 +73,7 @@ def test_late_window_and_clean_refusal():
     assert result["reference_delay_ns"] == pytest.approx(4.3, abs=2e-3)
     assert result["worst_deviation_ps"] == pytest.approx(120, abs=3)
     assert result["worst_deviation_signed_ps"] > 0
-    assert result["windows"] == 6
+    assert result["windows"] == 5
     assert result["windows_without_trig"] == 0
     assert result["missed_triggers"] == 0
     assert result["opened_with_en_low"] == 0

@@ -52,7 +52,8 @@ def windows(time, trig, en, cathode, vdd, vddh):
                for edge, delay in zip(edges, first_arms)]
     references = [delay for number, delay in enumerate(first_arms)
                   if settled[number] and number > 0 and first_arms[number - 1] is not None]
-    idle = [settled[number] and number > 0 and first_arms[number - 1] is None for number in range(len(edges))]
+    # the run's first window follows the operating point, which counts as idle
+    idle = [settled[number] and (number == 0 or first_arms[number - 1] is None) for number in range(len(edges))]
     if len(references) < 2:
         raise WaveformError(f"{len(references)} reference windows with en settled, at least 2 needed")
     reference = sum(references) / len(references)
