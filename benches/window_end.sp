@@ -5,7 +5,7 @@
 .include iref_source.sp
 
 .param code=32
-* trig to gate falling, measured by a first run of one window and set before the second
+* trig to gate falling, measured by a first run of two windows and set before the second run
 .param tgf=16n
 
 * supplies and bias
@@ -36,15 +36,16 @@ ren en_s en 1k
 vpd pd 0 0
 vrst rst_s 0 pwl(0 0 9.95n 0 10.05n {vdd})
 rrst rst_s rst_n 1k
-vpre pre_s 0 {vdd}
+* bitline precharged once, before the capacitance probes at the end
+vpre pre_s 0 pwl(0 {vdd} 270n {vdd} 270.05n 0 279.95n 0 280n {vdd})
 rpre pre_s pre_b 1k
 vsae sae_s 0 0
 rsae sae_s sae 1k
 vsel sel_s 0 0
 rsel sel_s rsel 1k
 
-* memory reset before the first window and between windows, 20 ns each
-vrstb rst_b_s 0 pulse(0 {vdd} 24.95n 0.1n 0.1n 33n 50n 5)
+* memory reset before the first window and between windows, 17 ns each, and released from 275 ns
+vrstb rst_b_s 0 pulse(0 {vdd} 24.95n 0.1n 0.1n 33n 50n 6)
 rrstb rst_b_s rst_b 1k
 
 * triggers every 50 ns from 30 ns
@@ -99,25 +100,36 @@ xspad5 cath5 anode ph5 spad
 xspad6 cath6 anode ph6 spad
 xspad7 cath7 anode ph7 spad
 
+* capacitance probes
+* After the last window, 3 uA is drawn from the precharged bitline and 5 uA from pixel 5's reset
+* memory. The charge that takes each from vdd to vref sets the memory level that a read shares
+* down to vref, which is the read threshold with the column's own bitline.
+vmbl xcol.bl blprobe 0
+ibl blprobe 0 pwl(0 0 282n 0 282.01n 3u 296n 3u 296.01n 0)
+vmmem xcol.xpix5.mem memprobe 0
+imem memprobe 0 pwl(0 0 282n 0 282.01n 5u 296n 5u 296.01n 0)
+
 .save v(trig) v(xcol.gate) v(rst_b) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(xcol.xpix4.mem) v(xcol.xpix5.mem) v(xcol.xpix6.mem) v(xcol.xpix7.mem) v(vdd) v(vref)
++ v(xcol.bl) i(vmbl) i(vmmem)
 
-* The first run finds where gate falls at this corner, and the photons are placed from it.
+* The first run finds where gate falls at this corner, and the photons are placed from it. Its
+* second window is taken, because the first one after the operating point closes about 60 ps later.
 .control
-tran 50p 55n 0 50p
+tran 50p 105n 0 50p
 let half = v(vdd)[0] / 2
 set halfv = "$&half"
-meas tran t_trig when v(trig)=$halfv rise=1
-meas tran t_gate_fall when v(xcol.gate)=$halfv fall=1
+meas tran t_trig when v(trig)=$halfv rise=2
+meas tran t_gate_fall when v(xcol.gate)=$halfv fall=2
 let trig_to_fall = t_gate_fall - t_trig
 set fallv = "$&trig_to_fall"
 print trig_to_fall
 alterparam tgf = $fallv
 reset
-tran 50p 275n 0 50p
+tran 50p 298n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata window_end.txt trig xcol.gate rst_b ph4 ph5 ph6 ph7 xcol.xpix4.mem xcol.xpix5.mem xcol.xpix6.mem xcol.xpix7.mem
+wrdata window_end.txt trig xcol.gate rst_b ph4 ph5 ph6 ph7 xcol.xpix4.mem xcol.xpix5.mem xcol.xpix6.mem xcol.xpix7.mem xcol.bl vref vmbl#branch vmmem#branch
 let vdd_v = v(vdd)[0]
 let vref_v = v(vref)[0]
 print vdd_v vref_v

@@ -18,14 +18,25 @@ def stored(offset):
     return VDD * share
 
 
-def bench(level=stored, offsets=OFFSETS, gate_falls=True):
+MEMORY_F = 72e-15
+BITLINE_F = 45e-15
+
+
+def probe(time, capacitance, current, start=1.21):
+    """A node at start until 282 ns, then drawn down by a constant current, and that current."""
+    level = [start - max(moment - 282e-9, 0.0) * current / capacitance for moment in time]
+    return level, [current if moment > 282e-9 else 0.0 for moment in time]
+
+
+def bench(level=stored, offsets=OFFSETS, gate_falls=True, memory_f=MEMORY_F, bitline_f=BITLINE_F):
     """Table of a run on a 20 ps grid: windows 50 ns apart from 30 ns, gate falling 16 ns after each
-    trig edge, the memories reset from 28 ns after it, four photons a window."""
+    trig edge, the memories reset from 28 ns after it, four photons a window, and the capacitance
+    probes from 282 ns."""
     def index(moment):
         return round(moment / STEP)
 
     windows = (len(offsets) + 3) // 4
-    count = index(30e-9 + windows * 50e-9)
+    count = index(300e-9)
     starts = [index(30e-9 + window * 50e-9) for window in range(windows)]
     period = index(50e-9)
     table = {"time": [number * STEP for number in range(count)]}
@@ -47,6 +58,12 @@ def bench(level=stored, offsets=OFFSETS, gate_falls=True):
         table[f"ph{pixel}"][photon:photon + index(0.3e-9)] = [1.0] * index(0.3e-9)
         end = starts[window] + index(28e-9)
         table[f"xcol.xpix{pixel}.mem"][photon:end] = [level(offset)] * (end - photon)
+    time = table["time"]
+    probed, table["vmmem#branch"] = probe(time, memory_f, 5e-6)
+    table["xcol.xpix5.mem"] = [value if moment > 281e-9 else old
+                               for moment, value, old in zip(time, probed, table["xcol.xpix5.mem"])]
+    table["xcol.bl"], table["vmbl#branch"] = probe(time, bitline_f, 3e-6)
+    table["vref"] = [0.7 * VDD] * count
     return table
 
 
@@ -54,20 +71,50 @@ def test_known_answer():
     found = window_end_check.hits(bench(), VDD)
     assert len(found) == 17
     assert found[0][0] == pytest.approx(-1.5e-9, abs=STEP / 2)
-    result = window_end_check.figures(found, VDD, 0.7 * VDD)
+    result = window_end_check.figures(found, VDD, 0.7 * VDD, MEMORY_F, BITLINE_F)
     assert result["read_threshold_v"] == pytest.approx(0.615, abs=1e-3)
     assert result["last_hit_before_fall_ps"] == pytest.approx(197.5, abs=STEP * 1e12)
     assert result["blur_ps"] == pytest.approx(33.3, abs=3)
     assert result["hit_1ns_before_v"] == pytest.approx(0.0, abs=1e-6)
     assert result["hit_1ns_after_v"] == pytest.approx(VDD, abs=1e-6)
+    assert result["hit_1ns_before_margin_mv"] == pytest.approx(615, abs=1)
+    assert result["hit_1ns_after_margin_mv"] == pytest.approx(585, abs=1)
     assert result["hit_1ns_before_lost"] == 0
     assert result["hit_1ns_after_stored"] == 0
+
+
+def test_probes_give_both_capacitances():
+    memory, bitline = window_end_check.capacitances(bench(), VDD, 0.7 * VDD)
+    assert memory == pytest.approx(MEMORY_F, rel=0.01)
+    assert bitline == pytest.approx(BITLINE_F, rel=0.01)
+    memory, bitline = window_end_check.capacitances(bench(memory_f=40e-15, bitline_f=90e-15), VDD, 0.7 * VDD)
+    assert memory == pytest.approx(40e-15, rel=0.01)
+    assert bitline == pytest.approx(90e-15, rel=0.01)
+
+
+def test_hit_just_above_the_threshold_is_lost():
+    def weak(offset):
+        return 0.65 if abs(offset + 1e-9) < 1e-12 else stored(offset)
+    result = window_end_check.figures(window_end_check.hits(bench(weak), VDD), VDD, 0.7 * VDD, MEMORY_F, BITLINE_F)
+    assert result["hit_1ns_before_lost"] == 1
+    assert result["hit_1ns_before_margin_mv"] == pytest.approx(-35, abs=1)
+
+
+def test_probe_that_does_not_start_at_vdd_or_reach_vref_fails():
+    table = bench()
+    time = table["time"]
+    table["xcol.bl"], table["vmbl#branch"] = probe(time, BITLINE_F, 3e-6, start=0.9)
+    with pytest.raises(WaveformError):
+        window_end_check.capacitances(table, VDD, 0.7 * VDD)
+    table["xcol.bl"], table["vmbl#branch"] = probe(time, 10e-12, 3e-6)
+    with pytest.raises(WaveformError):
+        window_end_check.capacitances(table, VDD, 0.7 * VDD)
 
 
 def test_photon_after_the_fall_that_stores_is_flagged():
     def leaky(offset):
         return 0.2 if offset > 0.5e-9 else stored(offset)
-    result = window_end_check.figures(window_end_check.hits(bench(leaky), VDD), VDD, 0.7 * VDD)
+    result = window_end_check.figures(window_end_check.hits(bench(leaky), VDD), VDD, 0.7 * VDD, MEMORY_F, BITLINE_F)
     assert result["hit_1ns_after_stored"] == 1
     assert result["hit_1ns_before_lost"] == 0
 
@@ -76,13 +123,13 @@ def test_latest_crossing_is_taken():
     def twice(offset):
         # an early hit that was half lost must not move the end of capture
         return 0.9 if abs(offset + 1.2e-9) < 1e-12 else stored(offset)
-    result = window_end_check.figures(window_end_check.hits(bench(twice), VDD), VDD, 0.7 * VDD)
+    result = window_end_check.figures(window_end_check.hits(bench(twice), VDD), VDD, 0.7 * VDD, MEMORY_F, BITLINE_F)
     assert result["last_hit_before_fall_ps"] == pytest.approx(197.5, abs=STEP * 1e12)
 
 
 def test_no_crossing_or_no_gate_fails():
     with pytest.raises(WaveformError):
-        window_end_check.figures(window_end_check.hits(bench(lambda offset: 0.0), VDD), VDD, 0.7 * VDD)
+        window_end_check.figures(window_end_check.hits(bench(lambda offset: 0.0), VDD), VDD, 0.7 * VDD, MEMORY_F, BITLINE_F)
     with pytest.raises(WaveformError):
         window_end_check.hits(bench(gate_falls=False), VDD)
 

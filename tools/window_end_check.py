@@ -9,17 +9,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import WaveformError, column, crossings, read_table, value_at  # noqa: E402
 
 PIXELS = (4, 5, 6, 7)
-# memory and bitline of a read: the pixel's 72 fF MIM against the column's 45 fF bitline
-MEMORY_F = 72e-15
-BITLINE_F = 45e-15
 # a hit's level is read this long before the next memory reset starts
 READ_BEFORE_RESET_S = 0.5e-9
 BLUR_BAND_V = 0.1
+# the capacitance probes start after this, once the last window has closed (benches/window_end.sp)
+PROBE_AFTER_S = 281e-9
+# a probed node must start this close to vdd
+PROBE_START_BAND_V = 0.1
+# the photons that the rows judge, and how close to their aim they must land
+JUDGED_OFFSETS_S = (-1e-9, 1e-9)
+JUDGED_BAND_S = 20e-12
 
 
-def read_threshold(vdd, vref):
+def probe_capacitance(time, level, current, vdd, vref):
+    """Capacitance of a node from the bench's probe current: the charge it took from the node's
+    level at the probe's start down to vref, over that swing."""
+    moving = [index for index, moment in enumerate(time)
+              if moment > PROBE_AFTER_S and abs(current[index]) > 0.5 * max(map(abs, current))]
+    if not moving:
+        raise WaveformError("no probe current after the last window")
+    start = moving[0] - 1
+    if abs(level[start] - vdd) > PROBE_START_BAND_V:
+        raise WaveformError(f"a probed node starts at {level[start]:.3f} V, not near vdd")
+    charge = 0.0
+    for index in range(start + 1, len(time)):
+        if level[index] <= vref:
+            share = (level[index - 1] - vref) / (level[index - 1] - level[index])
+            step = share * (time[index] - time[index - 1])
+            end_current = current[index - 1] + share * (current[index] - current[index - 1])
+            charge += step * (current[index - 1] + end_current) / 2
+            return abs(charge) / (level[start] - vref)
+        charge += (time[index] - time[index - 1]) * (current[index - 1] + current[index]) / 2
+    raise WaveformError("a probed node never falls to vref")
+
+
+def read_threshold(vdd, vref, memory_f, bitline_f):
     """Memory level that shares a bitline precharged to vdd down to vref exactly."""
-    return vdd - (vdd - vref) * (MEMORY_F + BITLINE_F) / MEMORY_F
+    return vref - (vdd - vref) * bitline_f / memory_f
 
 
 def hits(table, vdd):
@@ -52,26 +78,38 @@ def crossing_offset(found, level):
     return None
 
 
-def figures(found, vdd, vref):
-    threshold = read_threshold(vdd, vref)
+def capacitances(table, vdd, vref):
+    """(memory, bitline) capacitance in F, from the probes of pixel 5's memory and the bitline."""
+    time = column(table, "time")
+    memory = probe_capacitance(time, column(table, "xcol.xpix5.mem"), column(table, "vmmem#branch"), vdd, vref)
+    bitline = probe_capacitance(time, column(table, "xcol.bl"), column(table, "vmbl#branch"), vdd, vref)
+    return memory, bitline
+
+
+def figures(found, vdd, vref, memory_f, bitline_f):
+    threshold = read_threshold(vdd, vref, memory_f, bitline_f)
     last = crossing_offset(found, threshold)
     upper = crossing_offset(found, threshold + BLUR_BAND_V)
     lower = crossing_offset(found, threshold - BLUR_BAND_V)
     if last is None or upper is None or lower is None:
         raise WaveformError("the stored levels do not cross the read threshold and its band")
-    before = [memory for offset, memory, _ in found if abs(offset + 1e-9) < 20e-12]
-    after = [memory for offset, memory, _ in found if abs(offset - 1e-9) < 20e-12]
-    if not before or not after:
+    early, late = ([memory for offset, memory, _ in found if abs(offset - aim) <= JUDGED_BAND_S]
+                   for aim in JUDGED_OFFSETS_S)
+    if not early or not late:
         raise WaveformError("no photon 1 ns before or 1 ns after gate falls")
     return {
+        "memory_ff": memory_f * 1e15,
+        "bitline_ff": bitline_f * 1e15,
         "read_threshold_v": threshold,
         "last_hit_before_fall_ps": -last * 1e12,
         "blur_ps": (upper - lower) * 1e12,
-        "hit_1ns_before_v": max(before),
-        "hit_1ns_after_v": min(after),
-        # fully stored means well below the threshold, not stored means well above it
-        "hit_1ns_before_lost": int(max(before) > threshold - 2 * BLUR_BAND_V),
-        "hit_1ns_after_stored": int(min(after) < threshold + 2 * BLUR_BAND_V),
+        "hit_1ns_before_v": max(early),
+        "hit_1ns_after_v": min(late),
+        # a stored hit reads as a hit: its memory shares the bitline below vref
+        "hit_1ns_before_margin_mv": (threshold - max(early)) * 1e3,
+        "hit_1ns_after_margin_mv": (min(late) - threshold) * 1e3,
+        "hit_1ns_before_lost": int(max(early) >= threshold),
+        "hit_1ns_after_stored": int(min(late) < threshold),
     }
 
 
@@ -80,8 +118,9 @@ def main():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         table = read_table(folder / "window_end.txt")
+        vref = value_at(column(table, "time"), column(table, "vref"), PROBE_AFTER_S)
         found = hits(table, vdd)
-        result = figures(found, vdd, 0.7 * vdd)
+        result = figures(found, vdd, vref, *capacitances(table, vdd, vref))
     except (KeyError, ValueError, WaveformError) as error:
         print(f"Error: {error}")
         return 1
