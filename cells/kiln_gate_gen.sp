@@ -78,52 +78,51 @@ xvoff vcas pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 
 * en capture
 * en is latched while trig is low and held from trig's rising edge, so an edge is either admitted
-* or refused whole, and the one-shot fires from trig delayed by four inverters, two more than the
-* latch takes to settle. With en straight into the one-shot, en rising up to 150 ps after the
-* edge opened the window up to 165 ps late.
-* en inverted ahead of the latch, so that the latch output settles one gate after it closes
-xein enin en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xeip enin en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 0.6u/1.2u: trb clocks two latch gates and the delay chain, and its edge closes the latch
-xcbn trb trig vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcbp trb trig vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* clocked inverter, transparent while trig is low, clock devices next to the output
-* 0.6u in both stacks: two in series, enl must settle well inside the two spare gate delays
-xel1 el1 enin vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xel2 enl trig el1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* or refused whole. The one-shot fires from td1, one inverter after the latch closes, which is the
+* time the latch has to resolve a half-taken level. With en straight into the one-shot, en rising
+* up to 150 ps after the edge opened the window up to 165 ps late.
+* The input and the keeper are both clocked inverters of logic size, so en passes in two strong
+* gates and a half-taken level regenerates through a full-size loop. A jam latch written by NMOS
+* stacks was tried first: its latch node rose through the 0.3u PMOS alone, and en rising 200 ps
+* before the edge still opened the window 12 ps late at ss, 105 C.
+* 0.6u/1.2u: enin drives the input stage's 1.8u of gate
+xein enin en vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xeip enin en vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* 1.2u/2.4u: trb drives both clocked stages and td1, and its fall closes the input's NMOS side
+xcbn trb trig vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xcbp trb trig vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=4.88u pd=4.88u
+* input, transparent while trig is low, clock devices next to the output
+xel1 el1 enin vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xel2 enl trig el1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xel3 enl trb el2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xel4 el2 enin vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * keeper, clocked on while trig is high
-* Minimum devices: it regenerates a half-captured level, and the input stage overrides it
-* at once when trig falls.
-xekn ekb enl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xekp ekb enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xek1 ek1 ekb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xek2 enl trb ek1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xek3 enl trig ek2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xek4 ek2 ekb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* trig delayed by trb and three more inverters, each with a fanout near one
+* Twice the input's width, so a half-taken level regenerates faster than the input moves it
+xekn ekb enl vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xekp ekb enl vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xek1 ek1 ekb vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=4.88u pd=4.88u
+xek2 enl trb ek1 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=4.88u pd=4.88u
+xek3 enl trig ek2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xek4 ek2 ekb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* trig delayed past the latch's resolution
+* 0.3u/0.6u against the set gate and the one-shot's first L=0.5u inverter: about 65 ps after
+* trb at ss, 105 C, which a latch taken half-way needs to regenerate
 xtd1n td1 trb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtd1p td1 trb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtd2n td2 td1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtd2p td2 td1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtd3n trd td2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xtd3p trd td2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * trigger one-shot
-* L=0.5u inverters: about 150 ps of set pulse at tt. The chain starts from td1, so trd drives
-* only the set gate.
+* L=0.5u inverters: about 150 ps of set pulse at tt
 xt1n t1 td1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt1p t1 td1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt2n t2 t1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt2p t2 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3n tdb t2 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3p tdb t2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsn1 setb trd sn1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsn1 setb td1 sn1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsn2 sn1 tdb sn2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsn3 sn2 enl sn3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsn4 sn3 clrb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsp1 setb trd vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsp1 setb td1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp2 setb tdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp3 setb enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp4 setb clrb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
