@@ -17,6 +17,8 @@ xiref iref vdd vddb iref_source
 * controls through 200 Ohm
 rtrig trigs trig 200
 ren ens en 200
+* step grid, feeding nothing
+rgrid grids 0 1k
 vref refs 0 0
 rref refs ref 200
 vpd pds 0 0
@@ -63,10 +65,11 @@ xsamp rep ref samp vdd 0 kiln_sampler
 
 .save v(trig) v(en) v(c7) v(gate) v(win) v(vdd) v(vddh)
 
-* The largest step is set by accuracy: the ramps' small nodes leave the truncation error of an
-* arming edge to the largest step, and the figure compares windows to within a few ps.
+* Every window steps through the stimulus' grid of breakpoints from 1.1 ns before its trig edge
+* to 7 ns after it, so the arming edges of all windows share one step pattern. Between windows
+* nothing is measured, and the column decks' largest step of 0.5 ns serves.
 .control
-tran 50p 2384n 0 50p
+tran 50p 2384n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata admission.txt trig en c7 gate win

@@ -15,6 +15,15 @@ GAP_NS = 25.0
 SWEEP_NS = ([-1.0, -0.5] + [round(-0.3 + 0.05 * step, 3) for step in range(13)]
             + [0.5, 1.0, 4.0])
 
+# Step grid around every trig edge
+# A source that feeds nothing puts a simulator breakpoint every GRID_NS from GRID_START_NS to
+# GRID_END_NS after each edge. Every en corner of the sweep lies on the grid, so each window from
+# its edge to its arming steps through the same time points whatever en does. Without the grid,
+# en's own corners moved the steps of the ramps and with them the arming edge by up to 14 ps.
+GRID_NS = 0.05
+GRID_START_NS = -1.1
+GRID_END_NS = 7.0
+
 
 def cases():
     """(name, en level GAP_NS before the edge, en edges as (offset from the edge in ns, level)).
@@ -59,30 +68,49 @@ def sources(found):
     return trig, en, stop
 
 
+def grid(found, pitch=GRID_NS):
+    """Corners of the step grid: (time in ns, level), alternating, for every period."""
+    count = round((GRID_END_NS - GRID_START_NS) / pitch)
+    points = [(0.0, 0)]
+    for number in range(len(found)):
+        edge = FIRST_TRIG_NS + number * PERIOD_NS
+        points += [(edge + GRID_START_NS + step * pitch, step % 2) for step in range(count + 1)]
+    return points
+
+
+def on_grid(moment, pitch=GRID_NS):
+    """Whether a time in ns, relative to its trig edge, is a corner of the step grid."""
+    steps = (moment - GRID_START_NS) / pitch
+    return GRID_START_NS <= moment <= GRID_END_NS and abs(steps - round(steps)) < 1e-6
+
+
 def pwl(points):
     return " ".join(f"{moment:.4f}n {'{vdd}' if level else 0}" for moment, level in points)
 
 
-def deck_lines(found):
+def source_lines(name, points):
+    text = pwl(points).split()
+    body = [" ".join(text[index:index + 8]) for index in range(0, len(text), 8)]
+    return [f"v{name} {name}s 0 pwl("] + ["+ " + part for part in body] + ["+ )"]
+
+
+def deck_lines(found, pitch=GRID_NS):
     trig, en, stop = sources(found)
     lines = ["* trigger admission stimulus, written by tools/admission_stimulus.py", "*"]
     for number, (name, _, _) in enumerate(found):
         lines.append(f"* period {number}: {name}")
     lines.append(f"* the deck's transient must run to {stop:.1f} ns")
-    for name, points in (("trig", trig), ("en", en)):
-        text = pwl(points).split()
-        body = [" ".join(text[index:index + 8]) for index in range(0, len(text), 8)]
-        lines.append(f"v{name} {name}s 0 pwl(")
-        lines += ["+ " + part for part in body]
-        lines.append("+ )")
+    for name, points in (("trig", trig), ("en", en), ("grid", grid(found, pitch))):
+        lines += source_lines(name, points)
     return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches/trigger_admission_stimulus.sp")
+    parser.add_argument("--grid", type=float, default=GRID_NS, help="pitch of the step grid in ns")
     arguments = parser.parse_args()
-    Path(arguments.out).write_text("\n".join(deck_lines(cases())) + "\n")
+    Path(arguments.out).write_text("\n".join(deck_lines(cases(), arguments.grid)) + "\n")
 
 
 if __name__ == "__main__":
