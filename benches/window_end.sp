@@ -37,19 +37,19 @@ vpd pd 0 0
 vrst rst_s 0 pwl(0 0 9.95n 0 10.05n {vdd})
 rrst rst_s rst_n 1k
 * bitline precharged once, before the capacitance probes at the end
-vpre pre_s 0 pwl(0 {vdd} 270n {vdd} 270.05n 0 279.95n 0 280n {vdd})
+vpre pre_s 0 pwl(0 {vdd} 370n {vdd} 370.05n 0 379.95n 0 380n {vdd})
 rpre pre_s pre_b 1k
 vsae sae_s 0 0
 rsae sae_s sae 1k
 vsel sel_s 0 0
 rsel sel_s rsel 1k
 
-* memory reset before the first window and between windows, 17 ns each, and released from 275 ns
-vrstb rst_b_s 0 pulse(0 {vdd} 24.95n 0.1n 0.1n 33n 50n 6)
+* memory reset before the first window and between windows, 17 ns each, and released from 375 ns
+vrstb rst_b_s 0 pulse(0 {vdd} 24.95n 0.1n 0.1n 33n 50n 8)
 rrstb rst_b_s rst_b 1k
 
 * triggers every 50 ns from 30 ns
-vtrig trig_s 0 pulse(0 {vdd} 29.95n 0.1n 0.1n 5n 50n 5)
+vtrig trig_s 0 pulse(0 {vdd} 29.95n 0.1n 0.1n 5n 50n 7)
 rtrig trig_s trig 200
 vref ref 0 0
 
@@ -60,36 +60,45 @@ xw_samp samp 0 cparasitic c=5f
 xw_win win 0 cparasitic c=5f
 xw_hit hit 0 cparasitic c=5f
 
-* photons on pixels 4 to 7 (schematic, mem can be probed), one per pixel and window, at
-* -1.5 to 0 ns from gate falling in 100 ps steps and one 1 ns after it
+* photons on pixels 4 to 7 (schematic, mem can be probed), one per pixel and window, at -3.1 to
+* -1.7 ns from gate falling in 200 ps steps, -1.5 to 0 ns in 100 ps steps, and one 1 ns after it
+* A hit takes about 1.6 ns to empty its memory at ss_cold, so the sweep starts well before that.
 vph4 ph4 0 pwl(
-+ 0 0 {30e-9+tgf-1.5e-9-0.05e-9} 0 {30e-9+tgf-1.5e-9+0.05e-9} 1 {30e-9+tgf-1.5e-9+0.25e-9} 1
-+ {30e-9+tgf-1.5e-9+0.35e-9} 0 {80e-9+tgf-1.1e-9-0.05e-9} 0 {80e-9+tgf-1.1e-9+0.05e-9} 1 {80e-9+tgf-1.1e-9+0.25e-9} 1
-+ {80e-9+tgf-1.1e-9+0.35e-9} 0 {130e-9+tgf-0.7e-9-0.05e-9} 0 {130e-9+tgf-0.7e-9+0.05e-9} 1 {130e-9+tgf-0.7e-9+0.25e-9} 1
-+ {130e-9+tgf-0.7e-9+0.35e-9} 0 {180e-9+tgf-0.3e-9-0.05e-9} 0 {180e-9+tgf-0.3e-9+0.05e-9} 1 {180e-9+tgf-0.3e-9+0.25e-9} 1
-+ {180e-9+tgf-0.3e-9+0.35e-9} 0 {230e-9+tgf+1.0e-9-0.05e-9} 0 {230e-9+tgf+1.0e-9+0.05e-9} 1 {230e-9+tgf+1.0e-9+0.25e-9} 1
-+ {230e-9+tgf+1.0e-9+0.35e-9} 0
++ 0 0 {30e-9+tgf-3.1e-9-0.05e-9} 0 {30e-9+tgf-3.1e-9+0.05e-9} 1 {30e-9+tgf-3.1e-9+0.25e-9} 1
++ {30e-9+tgf-3.1e-9+0.35e-9} 0 {80e-9+tgf-2.3e-9-0.05e-9} 0 {80e-9+tgf-2.3e-9+0.05e-9} 1 {80e-9+tgf-2.3e-9+0.25e-9} 1
++ {80e-9+tgf-2.3e-9+0.35e-9} 0 {130e-9+tgf-1.5e-9-0.05e-9} 0 {130e-9+tgf-1.5e-9+0.05e-9} 1 {130e-9+tgf-1.5e-9+0.25e-9} 1
++ {130e-9+tgf-1.5e-9+0.35e-9} 0 {180e-9+tgf-1.1e-9-0.05e-9} 0 {180e-9+tgf-1.1e-9+0.05e-9} 1 {180e-9+tgf-1.1e-9+0.25e-9} 1
++ {180e-9+tgf-1.1e-9+0.35e-9} 0 {230e-9+tgf-0.7e-9-0.05e-9} 0 {230e-9+tgf-0.7e-9+0.05e-9} 1 {230e-9+tgf-0.7e-9+0.25e-9} 1
++ {230e-9+tgf-0.7e-9+0.35e-9} 0 {280e-9+tgf-0.3e-9-0.05e-9} 0 {280e-9+tgf-0.3e-9+0.05e-9} 1 {280e-9+tgf-0.3e-9+0.25e-9} 1
++ {280e-9+tgf-0.3e-9+0.35e-9} 0 {330e-9+tgf+1.0e-9-0.05e-9} 0 {330e-9+tgf+1.0e-9+0.05e-9} 1 {330e-9+tgf+1.0e-9+0.25e-9} 1
++ {330e-9+tgf+1.0e-9+0.35e-9} 0
 + )
 vph5 ph5 0 pwl(
-+ 0 0 {30e-9+tgf-1.4e-9-0.05e-9} 0 {30e-9+tgf-1.4e-9+0.05e-9} 1 {30e-9+tgf-1.4e-9+0.25e-9} 1
-+ {30e-9+tgf-1.4e-9+0.35e-9} 0 {80e-9+tgf-1.0e-9-0.05e-9} 0 {80e-9+tgf-1.0e-9+0.05e-9} 1 {80e-9+tgf-1.0e-9+0.25e-9} 1
-+ {80e-9+tgf-1.0e-9+0.35e-9} 0 {130e-9+tgf-0.6e-9-0.05e-9} 0 {130e-9+tgf-0.6e-9+0.05e-9} 1 {130e-9+tgf-0.6e-9+0.25e-9} 1
-+ {130e-9+tgf-0.6e-9+0.35e-9} 0 {180e-9+tgf-0.2e-9-0.05e-9} 0 {180e-9+tgf-0.2e-9+0.05e-9} 1 {180e-9+tgf-0.2e-9+0.25e-9} 1
-+ {180e-9+tgf-0.2e-9+0.35e-9} 0
++ 0 0 {30e-9+tgf-2.9e-9-0.05e-9} 0 {30e-9+tgf-2.9e-9+0.05e-9} 1 {30e-9+tgf-2.9e-9+0.25e-9} 1
++ {30e-9+tgf-2.9e-9+0.35e-9} 0 {80e-9+tgf-2.1e-9-0.05e-9} 0 {80e-9+tgf-2.1e-9+0.05e-9} 1 {80e-9+tgf-2.1e-9+0.25e-9} 1
++ {80e-9+tgf-2.1e-9+0.35e-9} 0 {130e-9+tgf-1.4e-9-0.05e-9} 0 {130e-9+tgf-1.4e-9+0.05e-9} 1 {130e-9+tgf-1.4e-9+0.25e-9} 1
++ {130e-9+tgf-1.4e-9+0.35e-9} 0 {180e-9+tgf-1.0e-9-0.05e-9} 0 {180e-9+tgf-1.0e-9+0.05e-9} 1 {180e-9+tgf-1.0e-9+0.25e-9} 1
++ {180e-9+tgf-1.0e-9+0.35e-9} 0 {230e-9+tgf-0.6e-9-0.05e-9} 0 {230e-9+tgf-0.6e-9+0.05e-9} 1 {230e-9+tgf-0.6e-9+0.25e-9} 1
++ {230e-9+tgf-0.6e-9+0.35e-9} 0 {280e-9+tgf-0.2e-9-0.05e-9} 0 {280e-9+tgf-0.2e-9+0.05e-9} 1 {280e-9+tgf-0.2e-9+0.25e-9} 1
++ {280e-9+tgf-0.2e-9+0.35e-9} 0
 + )
 vph6 ph6 0 pwl(
-+ 0 0 {30e-9+tgf-1.3e-9-0.05e-9} 0 {30e-9+tgf-1.3e-9+0.05e-9} 1 {30e-9+tgf-1.3e-9+0.25e-9} 1
-+ {30e-9+tgf-1.3e-9+0.35e-9} 0 {80e-9+tgf-0.9e-9-0.05e-9} 0 {80e-9+tgf-0.9e-9+0.05e-9} 1 {80e-9+tgf-0.9e-9+0.25e-9} 1
-+ {80e-9+tgf-0.9e-9+0.35e-9} 0 {130e-9+tgf-0.5e-9-0.05e-9} 0 {130e-9+tgf-0.5e-9+0.05e-9} 1 {130e-9+tgf-0.5e-9+0.25e-9} 1
-+ {130e-9+tgf-0.5e-9+0.35e-9} 0 {180e-9+tgf-0.1e-9-0.05e-9} 0 {180e-9+tgf-0.1e-9+0.05e-9} 1 {180e-9+tgf-0.1e-9+0.25e-9} 1
-+ {180e-9+tgf-0.1e-9+0.35e-9} 0
++ 0 0 {30e-9+tgf-2.7e-9-0.05e-9} 0 {30e-9+tgf-2.7e-9+0.05e-9} 1 {30e-9+tgf-2.7e-9+0.25e-9} 1
++ {30e-9+tgf-2.7e-9+0.35e-9} 0 {80e-9+tgf-1.9e-9-0.05e-9} 0 {80e-9+tgf-1.9e-9+0.05e-9} 1 {80e-9+tgf-1.9e-9+0.25e-9} 1
++ {80e-9+tgf-1.9e-9+0.35e-9} 0 {130e-9+tgf-1.3e-9-0.05e-9} 0 {130e-9+tgf-1.3e-9+0.05e-9} 1 {130e-9+tgf-1.3e-9+0.25e-9} 1
++ {130e-9+tgf-1.3e-9+0.35e-9} 0 {180e-9+tgf-0.9e-9-0.05e-9} 0 {180e-9+tgf-0.9e-9+0.05e-9} 1 {180e-9+tgf-0.9e-9+0.25e-9} 1
++ {180e-9+tgf-0.9e-9+0.35e-9} 0 {230e-9+tgf-0.5e-9-0.05e-9} 0 {230e-9+tgf-0.5e-9+0.05e-9} 1 {230e-9+tgf-0.5e-9+0.25e-9} 1
++ {230e-9+tgf-0.5e-9+0.35e-9} 0 {280e-9+tgf-0.1e-9-0.05e-9} 0 {280e-9+tgf-0.1e-9+0.05e-9} 1 {280e-9+tgf-0.1e-9+0.25e-9} 1
++ {280e-9+tgf-0.1e-9+0.35e-9} 0
 + )
 vph7 ph7 0 pwl(
-+ 0 0 {30e-9+tgf-1.2e-9-0.05e-9} 0 {30e-9+tgf-1.2e-9+0.05e-9} 1 {30e-9+tgf-1.2e-9+0.25e-9} 1
-+ {30e-9+tgf-1.2e-9+0.35e-9} 0 {80e-9+tgf-0.8e-9-0.05e-9} 0 {80e-9+tgf-0.8e-9+0.05e-9} 1 {80e-9+tgf-0.8e-9+0.25e-9} 1
-+ {80e-9+tgf-0.8e-9+0.35e-9} 0 {130e-9+tgf-0.4e-9-0.05e-9} 0 {130e-9+tgf-0.4e-9+0.05e-9} 1 {130e-9+tgf-0.4e-9+0.25e-9} 1
-+ {130e-9+tgf-0.4e-9+0.35e-9} 0 {180e-9+tgf+0.0e-9-0.05e-9} 0 {180e-9+tgf+0.0e-9+0.05e-9} 1 {180e-9+tgf+0.0e-9+0.25e-9} 1
-+ {180e-9+tgf+0.0e-9+0.35e-9} 0
++ 0 0 {30e-9+tgf-2.5e-9-0.05e-9} 0 {30e-9+tgf-2.5e-9+0.05e-9} 1 {30e-9+tgf-2.5e-9+0.25e-9} 1
++ {30e-9+tgf-2.5e-9+0.35e-9} 0 {80e-9+tgf-1.7e-9-0.05e-9} 0 {80e-9+tgf-1.7e-9+0.05e-9} 1 {80e-9+tgf-1.7e-9+0.25e-9} 1
++ {80e-9+tgf-1.7e-9+0.35e-9} 0 {130e-9+tgf-1.2e-9-0.05e-9} 0 {130e-9+tgf-1.2e-9+0.05e-9} 1 {130e-9+tgf-1.2e-9+0.25e-9} 1
++ {130e-9+tgf-1.2e-9+0.35e-9} 0 {180e-9+tgf-0.8e-9-0.05e-9} 0 {180e-9+tgf-0.8e-9+0.05e-9} 1 {180e-9+tgf-0.8e-9+0.25e-9} 1
++ {180e-9+tgf-0.8e-9+0.35e-9} 0 {230e-9+tgf-0.4e-9-0.05e-9} 0 {230e-9+tgf-0.4e-9+0.05e-9} 1 {230e-9+tgf-0.4e-9+0.25e-9} 1
++ {230e-9+tgf-0.4e-9+0.35e-9} 0 {280e-9+tgf+0.0e-9-0.05e-9} 0 {280e-9+tgf+0.0e-9+0.05e-9} 1 {280e-9+tgf+0.0e-9+0.25e-9} 1
++ {280e-9+tgf+0.0e-9+0.35e-9} 0
 + )
 xspad0 cath0 anode 0 spad
 xspad1 cath1 anode 0 spad
@@ -105,9 +114,9 @@ xspad7 cath7 anode ph7 spad
 * memory. The charge that takes each from vdd to vref sets the memory level that a read shares
 * down to vref, which is the read threshold with the column's own bitline.
 vmbl xcol.bl blprobe 0
-ibl blprobe 0 pwl(0 0 282n 0 282.01n 3u 296n 3u 296.01n 0)
+ibl blprobe 0 pwl(0 0 382n 0 382.01n 3u 396n 3u 396.01n 0)
 vmmem xcol.xpix5.mem memprobe 0
-imem memprobe 0 pwl(0 0 282n 0 282.01n 5u 296n 5u 296.01n 0)
+imem memprobe 0 pwl(0 0 382n 0 382.01n 5u 396n 5u 396.01n 0)
 
 .save v(trig) v(xcol.gate) v(rst_b) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(xcol.xpix4.mem) v(xcol.xpix5.mem) v(xcol.xpix6.mem) v(xcol.xpix7.mem) v(vdd) v(vref)
@@ -126,7 +135,7 @@ set fallv = "$&trig_to_fall"
 print trig_to_fall
 alterparam tgf = $fallv
 reset
-tran 50p 298n 0 50p
+tran 50p 398n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata window_end.txt trig xcol.gate rst_b ph4 ph5 ph6 ph7 xcol.xpix4.mem xcol.xpix5.mem xcol.xpix6.mem xcol.xpix7.mem xcol.bl vref vmbl#branch vmmem#branch

@@ -22,21 +22,24 @@ MEMORY_F = 72e-15
 BITLINE_F = 45e-15
 
 
+PROBE_S = window_end_check.PROBE_AFTER_S + 1e-9
+
+
 def probe(time, capacitance, current, start=1.21):
-    """A node at start until 282 ns, then drawn down by a constant current, and that current."""
-    level = [start - max(moment - 282e-9, 0.0) * current / capacitance for moment in time]
-    return level, [current if moment > 282e-9 else 0.0 for moment in time]
+    """A node at start until the probe starts, then drawn down by a constant current, and that current."""
+    level = [start - max(moment - PROBE_S, 0.0) * current / capacitance for moment in time]
+    return level, [current if moment > PROBE_S else 0.0 for moment in time]
 
 
 def bench(level=stored, offsets=OFFSETS, gate_falls=True, memory_f=MEMORY_F, bitline_f=BITLINE_F):
     """Table of a run on a 20 ps grid: windows 50 ns apart from 30 ns, gate falling 16 ns after each
     trig edge, the memories reset from 28 ns after it, four photons a window, and the capacitance
-    probes from 282 ns."""
+    probes after the last window."""
     def index(moment):
         return round(moment / STEP)
 
     windows = (len(offsets) + 3) // 4
-    count = index(300e-9)
+    count = index(PROBE_S + 18e-9)
     starts = [index(30e-9 + window * 50e-9) for window in range(windows)]
     period = index(50e-9)
     table = {"time": [number * STEP for number in range(count)]}
@@ -60,7 +63,7 @@ def bench(level=stored, offsets=OFFSETS, gate_falls=True, memory_f=MEMORY_F, bit
         table[f"xcol.xpix{pixel}.mem"][photon:end] = [level(offset)] * (end - photon)
     time = table["time"]
     probed, table["vmmem#branch"] = probe(time, memory_f, 5e-6)
-    table["xcol.xpix5.mem"] = [value if moment > 281e-9 else old
+    table["xcol.xpix5.mem"] = [value if moment > window_end_check.PROBE_AFTER_S else old
                                for moment, value, old in zip(time, probed, table["xcol.xpix5.mem"])]
     table["xcol.bl"], table["vmbl#branch"] = probe(time, bitline_f, 3e-6)
     table["vref"] = [0.7 * VDD] * count

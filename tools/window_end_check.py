@@ -13,7 +13,7 @@ PIXELS = (4, 5, 6, 7)
 READ_BEFORE_RESET_S = 0.5e-9
 BLUR_BAND_V = 0.1
 # the capacitance probes start after this, once the last window has closed (benches/window_end.sp)
-PROBE_AFTER_S = 281e-9
+PROBE_AFTER_S = 381e-9
 # a probed node must start this close to vdd
 PROBE_START_BAND_V = 0.1
 # the photons that the rows judge, and how close to their aim they must land
