@@ -78,8 +78,8 @@ xvoff vcas pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 
 * en capture
 * en is latched while trig is low and held from trig's rising edge, so an edge is either admitted
-* or refused whole. The one-shot fires from td1, one inverter after the latch closes, which is the
-* time the latch has to resolve a half-taken level. With en straight into the one-shot, en rising
+* or refused whole. The one-shot fires from td3, three inverters after the latch closes, which is
+* the time the latch has to resolve a half-taken level. With en straight into the one-shot, en rising
 * up to 150 ps after the edge opened the window up to 165 ps late.
 * The input and the keeper are both clocked inverters of logic size, so en passes in two strong
 * gates and a half-taken level regenerates through a full-size loop. A jam latch written by NMOS
@@ -105,24 +105,29 @@ xek2 enl trb ek1 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=4.88u pd
 xek3 enl trig ek2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xek4 ek2 ekb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * trig delayed past the latch's resolution
-* 0.3u/0.6u against the set gate and the one-shot's first L=0.5u inverter: about 65 ps after
-* trb at ss, 105 C, which a latch taken half-way needs to regenerate
+* Three 0.3u/0.6u inverters, about 200 ps after trb at ss, 105 C. With one, a latch taken
+* half-way at ss_cold still opened its window 26 ps late (trigger_admission bench), and each
+* further stage cuts that band of en times by the latch's regeneration over its delay.
 xtd1n td1 trb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xtd1p td1 trb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtd2n td2 td1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtd2p td2 td1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtd3n td3 td2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtd3p td3 td2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * trigger one-shot
 * L=0.5u inverters: about 150 ps of set pulse at tt
-xt1n t1 td1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xt1p t1 td1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt1n t1 td3 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xt1p t1 td3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt2n t2 t1 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt2p t2 t1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3n tdb t2 vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xt3p tdb t2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsn1 setb td1 sn1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsn1 setb td3 sn1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsn2 sn1 tdb sn2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsn3 sn2 enl sn3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsn4 sn3 clrb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsp1 setb td1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsp1 setb td3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp2 setb tdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp3 setb enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp4 setb clrb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -176,6 +181,9 @@ xi0p o0 r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 xl5p rp o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl5s rp iref s5 vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xl5n s5 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* held at the pin between windows, as the arming taps are at vbn: o1 drives this switch and the
+* window end's, and their floating sources made o1 rise up to 40 ps later after an idle stretch
+xl5h s5 b1 iref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xc5 rp vss cap_cmim w=1.14u l=1.14u
 xi5n ap rp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi5p ap rp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -185,6 +193,7 @@ xi5p ap rp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 xl2p r2 o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl2s r2 iref s2 vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl2n s2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl2h s2 b1 iref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2n o2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p o2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * window end tap
