@@ -24,8 +24,10 @@ rvref vref_s vref 1k
 vclkctl clkctl 0 1
 aclk clkctl d_clk clock100
 .model clock100 d_osc(cntl_array=[0 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase={180-36*(phase+1.3)} rise_delay=10p fall_delay=10p)
-* reset falls after time zero, so the co-simulated flops on ref see an edge
-vrst rst_s 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0 14.95n 0 15.05n {vdd})
+* Reset holds the column in its closed state through the operating point, whose latches are
+* otherwise free and which then failed at ss_cold, and falls again after time zero, so the
+* co-simulated flops on ref see an edge.
+vrst rst_s 0 pwl(0 0 0.95n 0 1.05n {vdd} 1.95n {vdd} 2.05n 0 14.95n 0 15.05n {vdd})
 rrst rst_s rst_n 200
 vcal cal_s 0 pwl(0 0 {t_cal-0.05n} 0 {t_cal+0.05n} {vdd} {t_cal+19.95n} {vdd} {t_cal+20.05n} 0)
 rcal cal_s cal 200

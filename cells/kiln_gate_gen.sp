@@ -178,22 +178,18 @@ xi0p o0 r0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 * arm pulse end
 * Starved straight from the iref pin and not from the DAC, so the pulse does not shrink with
 * the code. 1.5u/1u on the smallest MIM: about 0.7 ns at the foot (tt), 0.65 ns on the line at sf_cold.
-xl5p rp o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl5p rp o1c vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl5s rp iref s5 vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xl5n s5 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* held at the pin between windows, as the arming taps are at vbn: o1 drives this switch and the
-* window end's, and their floating sources made o1 rise up to 40 ps later after an idle stretch
-xl5h s5 b1 iref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl5n s5 o1c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc5 rp vss cap_cmim w=1.14u l=1.14u
 xi5n ap rp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi5p ap rp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * window end, first stage
 * One unit on the iref pin and no MIM, about 1 ns (tt). On 15 units of vbn its ramp kicked vbn
 * by 65 mV at every window's end, and 2.4 mV of that was left when the next window started.
-xl2p r2 o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl2p r2 o1c vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xl2s r2 iref s2 vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl2n s2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xl2h s2 b1 iref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xl2n s2 o1c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2n o2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p o2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * window end tap
@@ -220,6 +216,13 @@ xb0n b0 o0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 xb0p b0 o0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xb1n b1 o1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xb1p b1 o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* o1 drives b1 alone, and the later stages take o1c. The switches of the arm pulse end and the
+* window end have floating sources whose level follows the time since the last window, and as
+* loads of o1 they made the arming edge up to 40 ps later after an idle stretch (memory bench,
+* ss_cold). Holding those sources at the iref pin instead lost the column's operating point at
+* ss_cold.
+xb1cn o1c b1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xb1cp o1c b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * tap logic: clamp release, arming level, arming pulse
 xofn1 soff b0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -263,7 +266,7 @@ xhap2 armo armo_b vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28
 * slow shifter at low vdd and 105 C stretches the pulse instead of swallowing it. seenb is
 * precharged while the line is clear and held by a weak keeper through the window.
 xsdn seenb armm vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsdp seenb o1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsdp seenb o1c vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsin seen seenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsip seen seenb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xskn seenb seen vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u

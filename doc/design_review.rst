@@ -118,11 +118,11 @@ against the design as built.
        that and pixel 7's cathode at 50% of vddh lie the cascode, the inverter and a return wire of
        about 180 um, so the cathode arms early by the readout delay.
      - moderate
-     - The return wire (27 fF) is in the column netlist, and the trim bench measures pixel 7's cathode
-       itself, so the readout delay, the inverter's trip point and the sampler's own lag all show in
-       gate_delay at every corner. A matched path on ref is not built, because the measured edge stays
-       within 4.97 to 5.01 ns at every corner measured without it.
-     - trim bench (rows gate_delay, gate_delay_mismatch and gate_delay_phases)
+     - The return wire (51 fF) is in the column netlist, and the trim bench measures pixel 7's cathode
+       itself, so the readout delay and the inverter's trip point show in gate_delay at every corner.
+       The matched path on ref was built later (R3.2): the sampler is an arbiter fed by ref through a
+       copy of the replica's readout.
+     - trim bench (rows gate_delay, gate_delay_mismatch, gate_delay_phases and gate_delay_margin)
    * - 13
      - A search cut short by a time-out or by pd could leave a trial code in place of the good code
        from before it, opening every later window about 500 ps early.
@@ -181,3 +181,95 @@ below changed it.
        the exit is clocked.
      - pd_current bench from power-up with clk held low, power_switch bench entering with clk stopped in
        the same cycle as pd
+
+Review of the signed-off column
+-------------------------------
+
+With every locked row built, the column was run again with inputs its benches had not used: a second
+mismatch draw, photons during the arming pulse and at the window's edges, en turning near a trig
+edge, and the first window after a wake-up. The cases below each changed a circuit or a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The bench SPAD rested at exactly 12 V across its junction when unarmed, the knee of its current
+       and the threshold of its latch, and ngspice cut its step to nothing there: one patterns run and
+       trim runs under a second draw stopped, and a photon during the arming pulse crawled.
+     - serious
+     - A smooth SPAD model: a 5 mV knee, a photon that sets the latch only above 0.5 V of excess bias,
+       and a hold term gated by the latch's own state. The logic's inputs are taken through kit
+       buffers, so the bridges never sample a column node in its own slow edge.
+     - spad_check rows; patterns at every corner with 8 samples
+   * - R3.2
+     - Under a second mismatch draw at ss_cold the searched edge fell to 4.844 ns, and ff_hot sat
+       11 ps inside the limit. The first window after an idle stretch armed up to 90 ps after the
+       next one, and the replica's readout was 220 ps slower than the sampler's clock path at
+       ss_cold but 60 ps at fs_hot.
+     - serious
+     - The delay line's floating starver sources are held at their bias between windows, the stages
+       after the arming edge are off vbn, and vbn is decoupled. The sampler is an arbiter fed by ref
+       through a copy of the replica's readout, lighter by 16 fF so the search lands about half an
+       LSB earlier.
+     - gate_delay_margin rows at the five corners, at ss 105 C and ff -40 C and under mismatch at
+       ss_cold and ff_hot; gate_delay_resolution; make margin-mismatch with a second draw
+   * - R3.3
+     - en rising within 150 ps after a trig edge opened that window up to 165 ps late. trig is
+       asynchronous to clk, so about one exposure in 300 started with a window out of band. A window
+       with no trig edge opened once in a trim run with a 1 ns logic output delay.
+     - serious
+     - en is latched while trig is low and held from its edge, and the one-shot fires three inverters
+       later, so an edge is admitted or refused whole. en no longer switches the middle of the set
+       gate's stack, whose precharged nodes made the triggerless window in one long step.
+     - trigger_admission, trigger_admission_stray and trigger_admission_missed at every corner
+   * - R3.4
+     - At fs, 1.08 V, 3.0 V, -40 C a hit during the arming pulse read empty on the drawn pixels, and no
+       row put early hits on them.
+     - moderate
+     - Not reproduced with the smooth SPAD model at that point or at any corner; the stopped runs had
+       left stale measures. The trim bench now reads its measured window back through dout with
+       photons on drawn and schematic pixels.
+     - window_edges at every corner and window_edges_fs_cold
+   * - R3.5
+     - A hit in the last nanosecond before gate falls leaves the memory partly discharged, so its read
+       depends on the sense amplifier's offset.
+     - moderate
+     - None in the circuit: the window is long enough that capture still spans 10 ns. The end of
+       capture and its blur are measured and given in the datasheet, and a photon after gate falls is
+       never stored.
+     - window_end bench at every corner (row window_end_after)
+   * - R3.6
+     - The first window after a wake-up at ff_hot was out of band while busy had already fallen.
+     - serious
+     - The same memory of the delay line as R3.2, fixed there.
+     - wake_first_window at every corner
+   * - R3.7
+     - The strip benches loaded the bitline with 9 fF and took vcas from an ideal source, so dead time,
+       retention and the rate model saw a lighter column than the real one.
+     - moderate
+     - The strip benches load the bitline as the column does and take vcas from the generator's own
+       circuit; the sense amplifier's kickback is sized for the column's bitline.
+     - dead_time, retention, model_rate; the offset table of the datasheet
+   * - R3.8
+     - The active power row admits 16 of its 20 triggers, because the read shuts out the rest.
+     - moderate
+     - The bench counts its windows and prints the power with every trigger admitted and no read.
+     - active_power_full_gating
+   * - R3.9
+     - vdd_sw droops at every clock edge, and the switched logic's timing was signed off at 1.08 V.
+     - moderate
+     - The power_switch bench prints the droop, and the timing holds at that rail.
+     - power_switch bench
+   * - R3.10
+     - At every detection d1b rose to 1.95 V and clrb to 1.54 V, 0.13 um gates well above their rating
+       and a PMOS drain forward-biased into its well.
+     - serious
+     - The switch sits on the node and the long device under it, with short long devices and a MOS
+       capacitor on each node, so neither node can be pulled above vdd.
+     - pixel_node_peaks at every corner; dead_time rows
