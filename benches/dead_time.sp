@@ -3,7 +3,10 @@ kiln-gate strip: dead time after a detection, and a photon just before the windo
 .include ../cells/kiln_pixel.sp
 .include ../cells/kiln_sense_amp.sp
 .include ../cells/kiln_strip.sp
+.include ../cells/kiln_gate_gen.sp
 .include spad.sp
+.include iref_source.sp
+.include bitline_loads.sp
 
 * first window opens at 20 ns, the second at 70 ns
 .param tw1=20n tw2=70n
@@ -15,10 +18,15 @@ vvddh vddh 0 {vddh}
 vlines vlines 0 {vddh}
 vanode anode 0 -12
 
-* vcas as the gate generator makes it: hv diode of the cascode's W/L on vdd, 0.2 uA
-ivcas vlines vcas 0.2u
-xvcas vcas vcas vdd 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcvcas vcas 0 cap_cmim w=10u l=10u
+* vcas from the gate generator's own source, fed by the chip's bias block, on the lines' vddh
+vddb vddb 0 {vdd}
+xiref iref vdd vddb iref_source
+vpd pd_s 0 0
+vpdb pdb_s 0 {vdd}
+rpd pd_s pd 1k
+rpdb pdb_s pdb 1k
+xpin iref nsrc pdb vdd 0 kiln_iref_pin
+xvcas iref nsrc pd vcas vdd vlines 0 kiln_vcas
 
 * column lines through 1 kOhm, 100 ps edges, two gate cycles
 voff off_s 0 pulse({vddh} 0 {tw1+4.45n} 0.1n 0.1n 10.9n 50n 2)
@@ -45,8 +53,9 @@ rsel2 sel_s rsel2 1k
 rsel3 sel_s rsel3 1k
 rvref vref_s vref 1k
 
-* pixels 4 to 7 on the bitline: their half of the wire and four select junctions
-xw_bl bl 0 cparasitic c=9f
+* pixels 4 to 7 on the bitline: the upper wire and four select devices on empty memories
+rsel_upper sel_s rsel_upper 1k
+xupper bl rsel_upper rst_b vdd 0 upper_bitline
 * the logic's input on hit
 xw_hit hit 0 cparasitic c=5f
 

@@ -1,5 +1,37 @@
 * kiln_gate_gen: trimmed delay line, drivers and vcas bias at the column foot
 
+* kiln_iref_pin: the iref pin's diode, clamp and power-down switch
+.subckt kiln_iref_pin iref nsrc pdb vdd vss
+* The pin is the diode itself, and the power-down switch sits under it and under every copy of
+* it. A switch in series with the pin leaves too little gate drive at ss_cold (1.08 V less
+* the pin voltage) and lost the operating point there.
+* Every bias device is built from fingers of one 0.5u/4u unit, about 1 uA each. A long unit
+* keeps the mirrors out of deep subthreshold, where drain voltage and width edges set the ratio.
+xni iref iref nsrc vss sg13_lv_nmos w=5u l=4u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Clamp: holds the pin below about vdd plus a threshold once the path is open, which also
+* keeps the operating-point search off absurd pin voltages with an ideal source on the pin.
+xicl iref iref vdd vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 10u/0.13u: a few mV at 15 uA (the pin and its DAC and vcas copies) with the full vdd on its gate,
+* opens every iref copy in power-down
+xsw nsrc pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends kiln_iref_pin
+
+* kiln_vcas: the pixel cascode's bias, a replica on 2 uA mirrored from the iref pin
+* Its own subcircuit, so the strip benches take vcas from the very same devices. nsrc is the
+* source of the pin's diode, above the power-down switch.
+.subckt kiln_vcas iref nsrc pd vcas vdd vddh vss
+* Every window kicks vcas down through the eight cascode gates, and only the mirror current
+* pulls it back, while the diode clamps it at once when kicked up. On 0.2 uA it sagged by
+* 0.3 V in operation (trim bench, sf_cold), which slowed every sense node. 2 uA recovers a
+* window's kick in about 15 ns. The diode is widened with the current to keep its level.
+xnc vc1 iref nsrc vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkc vc2 vdd vc1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpc1 vc2 vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpc2 vcas vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdc vcas vcas vdd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvoff vcas pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends kiln_vcas
+
 .subckt kiln_gate_gen trig en trim0 trim1 trim2 trim3 trim4 trim5 pd rst_n iref arm_hb off_h vq gate vcas win vdd vddh vss
 
 * control inverters
@@ -14,19 +46,8 @@ xcln2 clrb rstnb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 xclp1 clp pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xclp2 clrb rstnb clp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* iref input
-* The pin is the diode itself, and the power-down switch sits under it and under every copy of
-* it. A switch in series with the pin leaves too little gate drive at ss_cold (1.08 V less
-* the pin voltage) and lost the operating point there.
-* Every bias device is built from fingers of one 0.5u/4u unit, about 1 uA each. A long unit
-* keeps the mirrors out of deep subthreshold, where drain voltage and width edges set the ratio.
-xni iref iref nsrc vss sg13_lv_nmos w=5u l=4u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* Clamp: holds the pin below about vdd plus a threshold once the path is open, which also
-* keeps the operating-point search off absurd pin voltages with an ideal source on the pin.
-xicl iref iref vdd vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 10u/0.13u: a few mV at 15 uA (the pin and its DAC and vcas copies) with the full vdd on its gate,
-* opens every iref copy in power-down
-xsw nsrc pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* iref input: the pin's diode, its clamp and the power-down switch
+xpin iref nsrc pdb vdd vss kiln_iref_pin
 
 * DAC reference: 3 uA into a diode of 23 DAC units
 xnm vpr iref nsrc vss sg13_lv_nmos w=1.5u l=4u ng=3 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -64,17 +85,8 @@ xnb vbn vbn vss vss sg13_lv_nmos w=6u l=4u ng=12 as=2.04p ad=2.04p ps=12.68u pd=
 xcb vbn vss cap_cmim w=20u l=20u
 xboff vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* vcas: replica of the pixel cascode on 2 uA
-* Every window kicks vcas down through the eight cascode gates, and only the mirror current
-* pulls it back, while the diode clamps it at once when kicked up. On 0.2 uA it sagged by
-* 0.3 V in operation (trim bench, sf_cold), which slowed every sense node. 2 uA recovers a
-* window's kick in about 15 ns. The diode is widened with the current to keep its level.
-xnc vc1 iref nsrc vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xkc vc2 vdd vc1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpc1 vc2 vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpc2 vcas vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdc vcas vcas vdd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xvoff vcas pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* vcas: replica of the pixel cascode on 2 uA, mirrored from the iref pin
+xvcas iref nsrc pd vcas vdd vddh vss kiln_vcas
 
 * trigger one-shot
 * L=0.5u inverters: about 150 ps of set pulse

@@ -15,7 +15,7 @@ import command_bench  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 
 DECKS = ("model_rate_gate", "model_rate_strip")
-BENCH_MODELS = ("benches/spad.sp", "benches/iref_source.sp")
+BENCH_MODELS = ("benches/spad.sp", "benches/iref_source.sp", "benches/bitline_loads.sp")
 
 GATE_MEASURES = ("arm_delay_ns", "armed_time_ns", "gate_open_ns")
 STRIP_MEASURES = ("dead_time_ns", "hit_start_v", "hit_end_v", "empty_start_v", "empty_end_v",
