@@ -145,6 +145,7 @@ column test: layout
 # amplifier's untrimmed offset under mismatch, and the plots drawn from the last sign-off run
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 OFFSET_CORNERS := tt ss_cold ff_hot
+OFFSET_JOBS ?= 2
 PLOT_ENV := build/plotenv
 
 .PHONY: jitter offset plots
@@ -158,7 +159,7 @@ jitter: setup all
 offset: setup all layout
 	@for corner in $(OFFSET_CORNERS); do \
 	    signoff sim signoff/kiln_gate.toml sense_amp --corner $$corner --samples 30 \
-	        --out build/offset/$$corner || exit 1; \
+	        --out build/offset/$$corner -j $(OFFSET_JOBS) || exit 1; \
 	done
 
 # matplotlib serves the plots alone, so it lives in a virtual environment of its own

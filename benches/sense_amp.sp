@@ -1,5 +1,9 @@
-kiln_sense_amp bench: bitline levels, decision offset and read margin
+kiln_sense_amp bench: bitline levels, decision offset and read margin on the column's bitline
+.include ../cells/kiln_pixel.sp
 .include ../cells/kiln_sense_amp.sp
+.include ../cells/kiln_strip.sp
+.include ../cells/kiln_gate_gen.sp
+.include iref_source.sp
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -40,8 +44,39 @@ xwp level wr_b mem vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xcm mem vss cap_cmim w=8u l=6u
 xsel mem rsel bl vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* bitline
-xcbl bl vss cparasitic c=30f
+* The sense amplifier is the drawn strip's, so the bitline carries its extracted wiring and
+* pixels 0 to 3 idle with empty memories. The pixel under test stands in for pixel 4, and
+* pixels 5 to 7 and the upper wire are as in the column.
+vddhs vddh 0 {vddh}
+vddb vddb 0 {vdd}
+xiref iref vdd vddb iref_source
+vpdb pdb_src 0 {vdd}
+rpdb pdb_src pdb 1k
+xpin iref nsrc pdb vdd vss kiln_iref_pin
+xvcas iref nsrc vss vcas vdd vddh vss kiln_vcas
+voff off_src 0 {vddh}
+roff off_src off_h 1k
+varm arm_src 0 {vddh}
+rarm arm_src arm_hb 1k
+vidle idle_src 0 0
+rvq idle_src vq 1k
+rgate idle_src gate 1k
+ridle idle_src rsel_idle 1k
+* frame reset in the first 8 ns, before the first read
+vrst rst_src 0 pwl(0 0 8n 0 8.1n {vdd})
+rrst rst_src rst_b 1k
+xstrip cath0 cath1 cath2 cath3 vq arm_hb off_h vcas gate rst_b rsel_idle rsel_idle rsel_idle rsel_idle
++ bl pre_b sae vref hit vdd vddh vss kiln_strip
+xw_bl bl vss cparasitic c=18f
+xsel5 bl rsel_idle mem5 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcm5 mem5 vss cap_cmim w=8u l=6u
+xrst5 mem5 rst_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsel6 bl rsel_idle mem6 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcm6 mem6 vss cap_cmim w=8u l=6u
+xrst6 mem6 rst_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsel7 bl rsel_idle mem7 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcm7 mem7 vss cap_cmim w=8u l=6u
+xrst7 mem7 rst_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Cycles 4 to 34 set the bitline to vref -45 mV to +45 mV in 3 mV steps through a switch that opens
 * 1 ns before sae. The select device cannot do it, because it cuts off near vdd minus its threshold.
@@ -86,12 +121,11 @@ rbllevel bllevel_src bllevel 1k
 xsn bllevel set bl vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsp bllevel set_b bl vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xsa bl pre_b sae vref hit vdd vss kiln_sense_amp
 
 * next stage: a logic input
 xln hit_b hit vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlp hit_b hit vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xchit hit vss cparasitic c=2f
+xchit hit vss cparasitic c=5f
 
 .csparam vdd_now = {vdd}
 

@@ -3,7 +3,7 @@
 .subckt kiln_sense_amp bl pre_b sae vref hit vdd vss
 
 * bitline precharge
-* 1u/0.13u: restores 30 fF from 0.45 V to vdd well inside the 10 ns precharge clock
+* 1u/0.13u: restores the column's 45 fF from 0.45 V to vdd well inside the 10 ns precharge clock
 xmpre bl pre_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * tail
@@ -16,8 +16,10 @@ xmtail tail sae vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1
 * holds vref stiff. We give vref its own capacitance behind 50 kOhm so both inputs take a like kick.
 * 0.5u/18.4u rhigh: 50 kOhm, 1.5 ns to recover between decisions
 xrref vref vrefi vss rhigh w=0.5u l=18.4u
-* 4.08u x 4.08u cap_cmim: 25 fF, nulls the kick against a 30 fF bitline (2 mV of offset per fF off)
-xcref vrefi vss cap_cmim w=4.08u l=4.08u
+* 3.4u x 3.4u cap_cmim: 17 fF. With the drawn strip's 7 fF of wiring on vrefi, it nulls the kick
+* against the column's 45 fF bitline to within 3 mV at tt, ss_cold and ff_hot (sense_amp bench on
+* the extracted strip), and the offset moves about 1.6 mV per fF of it.
+xcref vrefi vss cap_cmim w=3.4u l=3.4u
 
 * input pair
 * 2u/0.5u each: 1 um2 of gate, pair offset sigma 5.5 mV from the kit's 3.9 mV um

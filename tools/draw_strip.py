@@ -668,7 +668,7 @@ def sense_tile():
             tap("ptap", "vss"),
         ], gap=0.6),
     ]
-    reference = Capacitor("vrefi", 4.08, 4.08, 12.1, 0.0)
+    reference = Capacitor("vrefi", 3.4, 3.4, 12.1, 0.0)
     tile = Tile("kiln_sense_amp", rows, ports_left=["pre_b", "sae", "vref", "hit"],
                 riser_x={"vrefi": reference.island_x()})
     return tile, reference
