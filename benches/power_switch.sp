@@ -64,6 +64,31 @@ xl_err cal_err 0 cparasitic c=10f
 .meas tran reset_ns param='(t_release-t_header)*1e9'
 .meas tran settle_margin_ns param='reset_ns-settle_ns'
 
+* edge droop: vdd less the lowest vdd_sw within 4 ns after each rising clock edge between the
+* release and the entry, while the switched part runs. An edge before the release counts 10 V,
+* so it never sets the lowest.
+.meas tran sw_min_75 min v(vdd_sw) from=75n to=79n
+.meas tran sw_min_85 min v(vdd_sw) from=85n to=89n
+.meas tran sw_min_95 min v(vdd_sw) from=95n to=99n
+.meas tran sw_min_105 min v(vdd_sw) from=105n to=109n
+.meas tran sw_min_115 min v(vdd_sw) from=115n to=119n
+.meas tran sw_min_125 min v(vdd_sw) from=125n to=129n
+.meas tran sw_min_135 min v(vdd_sw) from=135n to=139n
+.meas tran sw_min_145 min v(vdd_sw) from=145n to=149n
+.meas tran sw_min_155 min v(vdd_sw) from=155n to=159n
+.meas tran sw_run_75 param='sw_min_75+10*(75n<t_release)'
+.meas tran sw_run_85 param='sw_min_85+10*(85n<t_release)'
+.meas tran sw_run_95 param='sw_min_95+10*(95n<t_release)'
+.meas tran sw_run_105 param='sw_min_105+10*(105n<t_release)'
+.meas tran sw_run_115 param='sw_min_115+10*(115n<t_release)'
+.meas tran sw_run_125 param='sw_min_125+10*(125n<t_release)'
+.meas tran sw_run_135 param='sw_min_135+10*(135n<t_release)'
+.meas tran sw_run_145 param='sw_min_145+10*(145n<t_release)'
+.meas tran sw_run_155 param='sw_min_155+10*(155n<t_release)'
+.meas tran sw_lowest_v param='min(min(min(min(min(min(min(min(sw_run_75,sw_run_85),sw_run_95),sw_run_105),sw_run_115),sw_run_125),sw_run_135),sw_run_145),sw_run_155)'
+.meas tran edge_droop_mv param='(vdd-sw_lowest_v)*1e3'
+.meas tran edges_running param='(75n>t_release)+(85n>t_release)+(95n>t_release)+(105n>t_release)+(115n>t_release)+(125n>t_release)+(135n>t_release)+(145n>t_release)+(155n>t_release)'
+
 * entry: isolation (the switched part's reset, which also gates its outputs) before the header's
 * gate leaves 0 V
 .meas tran t_isolated when v(sw_rst_n)={vdd/2} fall=1

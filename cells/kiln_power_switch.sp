@@ -26,8 +26,10 @@ xdn gate out_b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4
 xhdr vdd_sw gate vdd vdd sg13_hv_pmos w=48u l=0.4u ng=8 as=10.2p ad=10.2p ps=66u pd=66u
 
 * decoupling of vdd_sw
-* A clock edge draws about 0.6 pC from vdd_sw within a few hundred ps, faster than the header
-* can refill it, so 5.4 pF holds the edge droop near 0.1 V. The MIM sits over the logic.
+* A clock edge draws its charge from vdd_sw within a few hundred ps, faster than the header can
+* refill it. On 5.4 pF an edge in the wake-up hold-off dips about 8 mV below the 27 mV of the
+* header's drop (power_switch bench, ss_cold), so the decoupling is not what sets the droop.
+* The MIM sits over the logic.
 xdec1 vdd_sw vss cap_cmim w=30u l=30u
 xdec2 vdd_sw vss cap_cmim w=30u l=30u
 xdec3 vdd_sw vss cap_cmim w=30u l=30u
