@@ -18,6 +18,10 @@ Each note gives the symptom, the cause, the fix and the run that shows it.
 
 **Read margin lost to the select device's spread.** Under mismatch the worst bitline margin fell to 136 mV at ss_cold and 157 mV at sf_cold, against 209 and 212 mV nominal (column bench, 8 samples each, schematic with the extracted strip, 2026-12-21). With a 50 fF memory the share ends where the 0.15u/0.13u select device has little drive, so its threshold spread moved the level. The memory is now an 8u x 6u MIM (about 72 fF), with 0.3u/0.13u select, 0.3u/1u reset, 0.6u det and 0.3u gate devices. The same runs now read 335 mV at ss_cold and 300 mV at sf_cold, and the retention bench a hit risen by 74 mV with 420 mV of margin at ff_hot (schematic with the extracted strip, 2026-12-21). An empty memory droops 0.22 V at ff_hot against 0.17 V before.
 
+**Hold-off and pulse-width nodes kicked above vdd.** At every detection d1b rose to 1.83 V at tt, 1.95 V at ff_hot and 1.99 V at fs_hot, and clrb to 1.45 to 1.54 V (pixel bench, schematic, 2026-12-21). The long device hung from the node with its gate on vdd and the switch under it, so the node between them idled near vdd and the long channel, forming from below as det closed the switch, drew charge from the node while its pull-up turned off. The switch now sits on the node with a short long device under it (0.15u/2.5u, 0.15u/1.2u) and an NMOS capacitor on each node (1u/1u, 1u/0.5u); swapping the old sizes alone shared the 0.15u/7u channel's charge with d1b and cut the hold-off to nothing (5.2 ns dead time at tt, schematic). Both nodes now stay within 0.023 V of vdd (row pixel_node_peaks), and the extracted dead time is 3.30 to 5.49 ns at the corners and 6.51 ns at ss, 105 C.
+
+**Early hit during the arming pulse lost on the drawn pixels (not reproduced).** At fs, 1.08 V, 3.0 V, -40 C with code 20, a hit 0.73 ns after arming is stored on every drawn and schematic pixel, before and after the hold-off change, and so is a hit swept from 0.48 to 1.28 ns after arming (early_hit bench, extracted strip and schematic, 2026-12-21). With the old bench SPAD that case stopped or crawled instead, which leaves the memory measures stale. The case stays a row (window_edges_fs_cold).
+
 ## Sense amplifier
 
 **Offset of 40 mV from kickback.** The first cut flipped 40 mV above vref at tt, because the input gate dragged the floating bitline down about 230 mV while the bench held vref stiff. The tail is now 0.5u/1u, the input gate area is halved, and vref has its own 25 fF behind 50 kOhm in the cell. The flip sits within 2 mV of vref at tt, ss_cold and ff_hot, and moves about 2 mV per fF of bitline away from 30 fF.
@@ -25,6 +29,8 @@ Each note gives the symptom, the cause, the fix and the run that shows it.
 **Offset sweep off its levels.** Levels set through the select device moved by tens of mV between corners, an empty storage node pulled them 35 mV up at ff_hot, and ff_hot sample 12 read hit up to vref + 30 mV, so no offset was bracketed (30 mismatch samples, schematic, 2026-12-21). A bench switch opening 1 ns before sae now sets the levels in 3 mV steps over 45 mV either side of vref, and the select line is pulsed only in the storage cycles.
 
 **Hit margin short at ss_cold.** With the first 0.15u/0.13u select device a hit risen by 100 mV left 153 mV of margin, because the share was still creeping at sae. With the pixel's present memory and select device the bench reads 311 mV at ss_cold (schematic).
+
+**Kickback reference sized for a 30 fF bitline.** The column's bitline measures 44.6 fF at the sense amplifier (bitline_cap, tt), and on the drawn strip with that bitline the 25 fF reference put the flip 10.4 mV above vref at tt. The reference had to shrink: 20 fF gave +4.3 mV and 16.3 fF -1.7 mV (tt), -4.7 mV (ss_cold) and +1.8 mV (ff_hot). It is now 17.3 fF, drawn and in the schematic, and the sense_amp bench holds the extracted strip with the column's bitline (2026-12-21).
 
 ## Control logic
 
@@ -78,6 +84,16 @@ Each note gives the symptom, the cause, the fix and the run that shows it.
 
 **LSB of about 85 ps at the fast corners (open).** One LSB moves pixel 7 by 84 ps at ff, 1.32 V, 3.6 V, -40 C and 85 ps at ff_hot, against 50 ps in the edge budget, which puts the budget's sum at 175 ps against the 150 ps of the specification (gate_gen bench at the searched code and the next, schematic). A stage's delay goes as 1/I and the DAC is linear, so at the fast corners' codes 5 to 8 one unit is a large step, and a 6-bit linear DAC cannot span 3.3 and keep 50 ps there. Moving the search's threshold earlier (replica junction stand-in 20 to 24 fF, sampler clock load 13.5 to 6 fF) ends the searches at 4.91 ns (ss_cold) to 5.14 ns (ff_hot), which leaves ff_hot 11 ps inside its limit (trim bench, schematic). A trim of the ramp's MIM in place of its current would give even steps of about 40 ps by our estimate.
 
+**First window after an idle stretch late.** At ff_hot and code 8 the first window after 100 ns or more without one armed pixel 7 89 ps later than the windows 50 ns apart after it (memory bench, gate generator with eight loaded pixels, schematic, 2026-12-21), so the first window of each exposure and each search trial sat apart, and the trim bench's first window read 5.139 ns. The arming starvers' sources floated between windows and crept up through the starver, and the 15-unit starvers of the window end and the latch clear kicked vbn by 65 mV at every window's end, 2.4 mV of it still there 30 ns later. The arming taps' sources are now held at vbn between windows, those two stages are starved from the iref pin with one unit each, and vbn carries 0.6 pF. The same bench then read 11 ps at ff_hot. At ss_cold (code 30) it read 29 ps, because o1 also switched the arm pulse end's and the window end's stages, whose floating sources loaded it by the time since the last window; with o1 driving the arming path alone it reads 20 ps, 11 ps after 300 ns of idle (open). Holding those two sources at the iref pin gave 12 ps but lost the trim bench's operating point at ss_cold.
+
+**Search landed by corner.** After that change the searched edge sat 133 ps early at sf_cold and 14 ps late at fs_hot (trim bench, schematic with the extracted strip, 2026-12-21). The replica's readout (sense inverter, two buffers, 51 fF return wire) took 356 ps at ss_cold and 138 ps at fs_hot after pixel 7's cathode crossed half of vddh, against 132 and 80 ps through the sampler's clock buffer, and the StrongARM added 70 to 110 ps of its own. The sampler is now an arbiter of two NOR gates, fed by the replica's edge and by ref through a copy of the replica's readout, with an output latch open while ref is high. The edge then landed 21 to 69 ps late, because the search keeps a bit while the edge is late and the replica's sense trips before its cathode reaches half of vddh. With 35 fF in place of 51 fF on the ref path it lands within -75 to +42 ps of 5.0 ns at the five corners (trim bench, nominal, 2026-12-21); sf_cold is earliest, where vddh is 3.6 V and the cathode takes longest from the sense trip to half of vddh.
+
+**Window opened late by en rising just after trig.** en went into the one-shot's set gate, so en rising inside the 150 ps set pulse opened the window 60, 117 and 165 ps late for en 49, 99 and 149 ps after the edge (trigger_admission, tt, code 32, 2026-12-21). en is now latched while trig is low and held from its edge, and the one-shot fires from trig delayed behind the latch. Four inverters and a minimum keeper left a half-taken en opening a window 208 ps late at ss_cold, and a jam latch 12 ps late at ss, 105 C. With logic-size clocked inverters for input and keeper and one inverter of delay, ss_cold read 26.1 ps; with three inverters it reads 6.1 ps, and code 63 arms at 4.58 ns at ss, 105 C (trigger_admission and gate_gen, schematic).
+
+**Window with no trig edge at ff_hot.** With a 1 ns logic output delay the trim bench at ff_hot opened a window 4.8 ns after en rose, with trig low. setb never fell: the simulator took one 0.21 ns step across en's whole edge, in which en, switching the middle of the set gate's stack, emptied the stack's upper nodes (left near 1.0 V by a refused trigger) just under setb, and the latch came out set. A gate generator deck with a smooth en and a 1 ns step did the same; with the en latch, en drives only the latch's input and the same deck does not flip (2026-12-21).
+
+**Operating point lost at ss_cold.** After the delay-line changes the trim bench at ss_cold failed its operating point ('timestep too small', gmin and source stepping failed), and small changes to the generator moved the failure in and out. The decks started with rst_n high, so the window latch and the tap logic were free in the operating point. The trim and wake decks now hold reset through it, as the column deck does, and release it before the edge that the co-simulated flops need.
+
 ## Column and benches
 
 **Reset at time zero.** With rst_n low from time zero the trim bench kept code 32 with busy high (en at X in Icarus), and with rst_n high the gate_gen bench found the window latch set at ss and 105 C and two column mismatch runs found no operating point. The trim bench now pulls rst_n low at 2 ns, the gate_gen bench holds reset through the operating point, and the column deck holds rst_n low through it, raises it at 1 ns and lowers it at 2 ns.
@@ -126,6 +142,10 @@ At 0.5 ns, with the present pixel and gate generator, a run takes about 15,000 i
 
 The next lever is the 480 ns wake-up hold-off at the start of every co-simulated deck, which needs the wake bench to show the bias settled sooner at every corner.
 
+**End of capture ahead of gate falling.** The window_end bench steps a hit through the last 3 ns before gate falls. The last hit that still reads as a hit comes 695 ps (ff_hot) to 1587 ps (ss_cold) before gate falls, with a blur of 138 to 403 ps, because the gate and det stack empties 72 fF in 1.6 to 2 ns at the cold corners (window_end, schematic with the extracted strip, 2026-12-21). The window is 10.4 to 12.3 ns long, so capture still spans 10 ns; a wider stack would pump more charge into stored hits (open as a design choice).
+
+**Trim run stopped as the window closed at ff_hot.** After the delay-line change the nominal trim run at ff_hot stopped with 'timestep too small' at 1.319 us, 19 ns after a search trigger, as pixel 7's cathode was clamped back to 0 V onto the bench SPAD's knee. With the smooth SPAD model the same run reaches its end (trim bench, ff_hot, 2026-12-21).
+
 ## Strip layout
 
 **Extracted pixel never set its latch.** In the first drawn strip the dead_time bench (tt, extracted) read 48.9 ns, as det never rose and the pixel re-armed only in the next window, because every inner net carried 15 to 20 fF of wiring and a check 0.05 um too strict pushed all risers to one half of the tile. Risers now go nearest their terminals, nets share tracks, and the pixel shrank from 57 to 37 um.
@@ -149,6 +169,8 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 **Wake-up state not set by name.** The first such deck read no dvalid, because synthesis had stored the flops that reset to 1 inverted under other names. Every switched flop now resets to 0, synthesis keeps the job encoding, and the bench fails if a flop it sets is missing.
 
 **Logic's share of active power over its budget (open).** The power bench (tt, schematic, 2026-12-21) first measured 209.0 uW against 200 uW, 45.9 uW of it in the logic against a 20 uW share, because every flop on the free-running clock costs about 1 uW. With the job machine, the win synchroniser and the search registers on gated clocks it measures 35.6 uW for the logic and 198.7 uW in all. In steady exposure the switched part still draws about 16 uW, mostly in the seven request flags and the clock gate on the free-running clock.
+
+**vdd_sw droop is mostly the header's drop (open).** At ss_cold vdd_sw sits 27 mV under vdd with the switched part clocked, and 35 mV after a running clock edge (power_switch, schematic, 2026-12-21). Ten sg13g2_inv_1 at 1.08 V less 40 mV are 12.3% slower at ss -40 C and 9.5% at ss 105 C (droop_derate), against the flow's 5% derate, which would take 0.32 ns of the sae path's 0.324 ns of setup slack. A 144 um header gave 21 mV and 6.5%, and was not kept until its power-down leakage is measured.
 
 ## Model
 
