@@ -22,7 +22,6 @@ xunarmed cath_unarmed anode ph spad
 .control
 tran 1p 30n 0 10p
 
-let halfh = v(vddh)[0] / 2
 let ninety = v(vddh)[0] * 0.9
 set ninetyv = "$&ninety"
 
