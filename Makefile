@@ -95,7 +95,7 @@ column: setup all
 
 stimulus: tools/column_stimulus.py
 	python3 tools/column_stimulus.py
-	python3 tools/column_stimulus.py --hits-after 4.0 4.6 --deck tests/cases/column_stimulus_arm_photons.sp
+	python3 tools/column_stimulus.py --hits-after 4.6 4.9 --deck tests/cases/column_stimulus_arm_photons.sp
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold ff_hot_low ss_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs

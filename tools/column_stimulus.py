@@ -89,8 +89,8 @@ def main():
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--deck", type=Path, default=Path("tests/cases/column_stimulus.sp"))
     parser.add_argument("--expected", type=Path, default=Path("tests/cases/column_expected.txt"))
-    # 4.0 to 4.6 ns puts the hits inside the arming pulse at the column's reset code, about 0.5 to 1 ns
-    # after arm_hb falls (gate_gen bench, code 32)
+    # 4.6 to 4.9 ns puts the hits inside the arming pulse at the column's reset code at both ff_hot
+    # and sf_cold, where gate rises 4.08 and 4.82 ns after the trigger (column_arm_photons bench)
     parser.add_argument("--hits-after", type=float, nargs=2, default=(8.0, 12.0), metavar=("FIRST", "LAST"),
                         help="range of the pattern's photons after the window's trigger, ns")
     args = parser.parse_args()
