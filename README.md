@@ -38,7 +38,7 @@ and a 1 kOhm series resistance, fired by photon events and quenched when its cur
 | Sense amplifier | cells/kiln_sense_amp.sp | bitline precharge, StrongARM latch against vref, hold latch |
 | Gate generator | cells/kiln_gate_gen.sp | iref switch and mirror, 6-bit binary-weighted DAC, a delay line of current-starved ramp stages (clamp release, arming and the latch clear, each a starved current discharging a MIM ramp into an inverter), a window end and an arming-pulse stage starved from the iref pin, so that neither follows the trim, the window latch and a latch that records when the arm driver has turned on, level shifters and hv drivers for arm_hb, off_h and vq, gate driver, vcas replica, forcing of the closed state by pd and rst_n |
 | Replica | cells/kiln_replica.sp | one more pixel front end beyond pixel 7, never fired; its sense inverter, buffered by two inverters onto the return wire, tells the sampler when the far end is armed |
-| Sampler | cells/kiln_sampler.sp | StrongARM latch with a bridged input pair and an SR output latch, clocked by ref through two inverters that match the replica's buffer |
+| Sampler | cells/kiln_sampler.sp | arbiter of two cross-coupled NOR gates between the replica's edge and ref, ref taken through a copy of the replica's readout, and an output latch open while ref is high |
 | Strip | cells/kiln_strip.sp, tools/draw_strip.py | pixels 0 to 3 and the sense amplifier, drawn by a gdstk script (20 x 177.5 um) and simulated as extracted |
 | Column | cells/kiln_column.sp | the top level: strip, pixels 4 to 7, gate generator, replica, sampler and the wire loads of the upper column |
 | Power switch | cells/kiln_power_switch.sp | hv PMOS header from vdd to vdd_sw, its level shifter to vddh and gate driver, 5.4 pF cap_cmim decoupling |
@@ -53,11 +53,18 @@ the window can be stored, because the SPAD has no excess bias until it is armed.
 are from the gate_gen bench at code 32, the 5.04 ns and 10.9 ns from the trim bench at code 16, both at
 tt on the schematic.
 
-The trim loop is closed through a replica front end at the far end of the column. The sampler's data
-input is the replica's buffered inverter and its clock is ref through a matching buffer, a reference
-edge 5.0 ns after trig, so the level shifters, drivers, wires and the arming device are all inside the
-loop. The search runs six trials from the top bit, each taking the sampler's decision only after a
-toggle handshake from the ref domain.
+The trim loop is closed through a replica front end at the far end of the column. The sampler is an
+arbiter that tells which came first, the replica's edge on the return wire or ref, a reference edge
+5.0 ns after trig. ref reaches it through a copy of the replica's sense inverter, buffers and wire
+load, so the two paths follow each other over the corners, and the level shifters, drivers, wires
+and the arming device are all inside the loop. The search runs six trials from the top bit, each
+taking the arbiter's decision only after a toggle handshake from the ref domain.
+
+The gate generator takes en from the logic through a latch that is open while trig is low and held
+from trig's edge, and fires its one-shot three inverters after that, so a trig edge is admitted or
+refused whole whatever the phase of en. The delay line's starved stages hold their floating nodes
+at their bias between windows, so every window arms at the same delay whatever the time since the
+last one.
 
 The control logic sits on two rails. The always-on part keeps the code and cal_err on vdd. The rest
 runs on vdd_sw behind the header. pd high or rst_n low isolates the switched outputs and opens the

@@ -146,6 +146,12 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 
 **Trim run stopped as the window closed at ff_hot.** After the delay-line change the nominal trim run at ff_hot stopped with 'timestep too small' at 1.319 us, 19 ns after a search trigger, as pixel 7's cathode was clamped back to 0 V onto the bench SPAD's knee. With the smooth SPAD model the same run reaches its end (trim bench, ff_hot, 2026-12-21).
 
+**Bench SPAD resting on its own knee.** The bench SPAD took its current as max(v - 12, 0) / 1k and set its latch on v(cath, anode) > 12 V, and an unarmed pixel clamps its cathode at 0 V, which is exactly 12 V across the junction. ngspice cut its step to nothing there (the patterns run at fs_hot sample 2 at 665.8 ns), and an avalanche held up by the arming device crawled through the hard 100 uA hold level (early_hit deck, fs, 1.08 V, -40 C: no progress past 35.78 ns in 10 minutes). The model is now smooth: a 5 mV knee, a photon that sets the latch only above 0.5 V of excess bias, and a hold term gated by the state's own sigmoid, so the off state cannot fire by itself. The first smooth version overflowed in the operating point (fs_hot samples 1, 3 and 5), so the excess bias is bounded at 100 V. The spad_check bench holds its known answers (fires, quenches in 117 ps at 94.6 uA, recovers in 9.95 ns, ignores a photon when unarmed), fs_hot sample 2 reads both patterns with 415.9 mV of margin, and a column with every hit inside the arming pulse runs in 89 to 94 s at ff_hot and sf_cold (column and column_arm_photons, schematic with the extracted strip, 2026-12-21).
+
+**Stops as a window closes (open).** With the smooth SPAD, trim runs still stopped 17.8 to 18.6 ns after a search trigger (ff_hot, seed 4242: sample 5 at 1768.50 ns and phase 2.5 at 1768.21 ns, 'cause unrecorded'), and one column run stopped 0.8 ns after sae rose in a read (fs_hot sample 6 at 1197.74 ns). Each stop repeats from its own folder, on the first step into the window latch's flip while win falls into the co-simulated logic, or while the sense amplifier's latch drives hit into it. Tying the logic's win input to 0 V, or a bridge on win that fed nothing, carried the trim run through; the logic's outputs did not change in that stretch. Squaring the latch-clear ramp with two inverters, and a kit buffer on every logic input, each moved the stop to other samples and were reverted.
+
+**Missed hit at ss_cold under a second draw (open).** With the smooth SPAD, ss_cold seed 4242 sample 6 read one bit wrong (pixel 0, drawn): the avalanche quenched near 0.1 V, the cathode sat at 0.18 to 0.34 V and the sense node dipped only to 0.24 V, so det never set (column, schematic with the extracted strip, 2026-12-21). The old model re-fired for the whole 0.2 ns photon and held the cathode at 0.03 V, which stored the hit. The sense inverter and keeper against the cascode at 1.08 V and -40 C are marginal under mismatch.
+
 ## Strip layout
 
 **Extracted pixel never set its latch.** In the first drawn strip the dead_time bench (tt, extracted) read 48.9 ns, as det never rose and the pixel re-armed only in the next window, because every inner net carried 15 to 20 fF of wiring and a check 0.05 um too strict pushed all risers to one half of the tile. Risers now go nearest their terminals, nets share tracks, and the pixel shrank from 57 to 37 um.
