@@ -60,8 +60,9 @@ xw_err cal_err 0 cparasitic c=10f
 
 * The measured window's photons, read back through dout. Between arming and gate rising (5.2,
 * 5.45 and 5.6 ns after trig) on drawn pixels 0 to 2 and schematic pixels 4 to 6, and 1 ns before
-* the window's nominal end (14 ns) on pixel 3: all stored. Pixel 7 sees one photon at 4.6 ns,
-* before it is armed, and one 1 ns after gate falls: neither is stored.
+* the window's nominal end (14 ns) on pixel 3: all stored. Pixel 7 sees a 40 ps photon at 4.6 ns,
+* before it is armed, and one 1 ns after gate falls: neither is stored. A longer photon at 4.6 ns
+* overlapped the arming ramp at ss_cold and fired the SPAD as it armed, which is a hit.
 vph0 ph0 0 pwl(0 0 {t_measure+5.2n} 0 {t_measure+5.3n} 1 {t_measure+5.5n} 1 {t_measure+5.6n} 0)
 vph1 ph1 0 pwl(0 0 {t_measure+5.45n} 0 {t_measure+5.55n} 1 {t_measure+5.75n} 1 {t_measure+5.85n} 0)
 vph2 ph2 0 pwl(0 0 {t_measure+5.6n} 0 {t_measure+5.7n} 1 {t_measure+5.9n} 1 {t_measure+6.0n} 0)
@@ -77,7 +78,7 @@ rgate1 gd1 0 50
 tgate2 gs 0 gd2 0 z0=50 td=1.2n
 rgate2 gd2 0 50
 vlate late 0 pwl(0 0 {t_measure+8n} 0 {t_measure+8.1n} 1 {t_measure+30n} 1 {t_measure+30.1n} 0)
-vph7a ph7a 0 pwl(0 0 {t_measure+4.6n} 0 {t_measure+4.7n} 1 {t_measure+4.9n} 1 {t_measure+5.0n} 0)
+vph7a ph7a 0 pwl(0 0 {t_measure+4.58n} 0 {t_measure+4.59n} 1 {t_measure+4.61n} 1 {t_measure+4.62n} 0)
 bph7 ph7 0 v = v(ph7a) + v(late) * (1 - v(gd1)) * v(gd2)
 xspad0 cath0 anode ph0 spad
 xspad1 cath1 anode ph1 spad
