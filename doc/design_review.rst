@@ -247,14 +247,17 @@ edge, and the first window after a wake-up. The cases below each changed a circu
    * - R3.6
      - The first window after a wake-up at ff_hot was out of band while busy had already fallen.
      - serious
-     - The same memory of the delay line as R3.2, fixed there.
+     - The same memory of the delay line as R3.2, fixed there for ff_hot. At ss_cold the first
+       window after power-down still arms early, because the iref pin, left high in power-down,
+       pulls the DAC reference below its level when the path closes (open).
      - wake_first_window at every corner
    * - R3.7
      - The strip benches loaded the bitline with 9 fF and took vcas from an ideal source, so dead time,
        retention and the rate model saw a lighter column than the real one.
      - moderate
-     - The strip benches load the bitline as the column does and take vcas from the generator's own
-       circuit; the sense amplifier's kickback is sized for the column's bitline.
+     - The strip benches load the bitline as the column does (18 fF of wire and pixels 4 to 7's select
+       junctions on their memories) and take vcas from the generator's own circuit. The column's
+       bitline measures 44.6 fF, and the sense amplifier's kickback reference is resized to it.
      - dead_time, retention, model_rate; the offset table of the datasheet
    * - R3.8
      - The active power row admits 16 of its 20 triggers, because the read shuts out the rest.
@@ -264,8 +267,10 @@ edge, and the first window after a wake-up. The cases below each changed a circu
    * - R3.9
      - vdd_sw droops at every clock edge, and the switched logic's timing was signed off at 1.08 V.
      - moderate
-     - The power_switch bench prints the droop, and the timing holds at that rail.
-     - power_switch bench
+     - The power_switch bench prints the droop at a clock edge, and a chain of the kit's inverters
+       at the drooped rail gives the derate it needs. It needs 12.3% at ss -40 C against the flow's
+       5%, so the row stays open.
+     - power_switch bench; droop_derate
    * - R3.10
      - At every detection d1b rose to 1.95 V and clrb to 1.54 V, 0.13 um gates well above their rating
        and a PMOS drain forward-biased into its well.
