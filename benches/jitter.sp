@@ -22,7 +22,8 @@ ven ens 0 {vdd}
 ren ens en 200
 vpd pds 0 0
 rpd pds pd 200
-vrst rsts 0 dc {vdd} pwl(0 0 0.4n 0 0.5n {vdd})
+* reset held through the operating point, as in the trim deck; the bias does not depend on it
+vrst rsts 0 dc 0 pwl(0 0 0.4n 0 0.5n {vdd})
 rrst rsts rst_n 200
 vb0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}

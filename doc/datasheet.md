@@ -52,7 +52,9 @@ one search serves a whole burst.
 
 An exposure starts with a pulse on frame. The logic resets every memory with the triggers shut out,
 then admits triggers. Each admitted trigger opens one window at every pixel, and any detection inside
-it is stored as a low memory node. A pulse on read shuts triggers out again, lets a window in flight
+it is stored as a low memory node. The gate generator latches en while trig is low and holds it from
+trig's rising edge, so a trigger that meets en turning is admitted or refused whole and never opens
+its window late. A pulse on read shuts triggers out again, lets a window in flight
 finish, and reads the eight rows in 160 ns, two clocks a row: dout carries each row's bit (1 for a
 hit) with a dvalid strobe, from row 0. The exposure stays closed until the next frame.
 
@@ -164,22 +166,25 @@ and a trim of the ramp capacitor instead of its current would give even steps.
 
 ## Sense amplifier
 
-The sense amplifier is a StrongARM latch with an NMOS input pair, untrimmed. Its decision offset
-against vref was measured under mismatch by the sense_amp bench, which sets the bitline through a
-switch in 3 mV steps from vref - 45 mV to vref + 45 mV before sae (schematic, 30 fixed-seed
-samples a corner, `make offset`, 2026-12-21).
+The sense amplifier is a StrongARM latch with an NMOS input pair, untrimmed. Its input devices' kick
+onto the bitline is matched by a 17.3 fF MIM on its own copy of vref, sized for the column's bitline,
+which measures 44.6 fF at the sense amplifier (bitline_cap bench, tt). The decision offset against
+vref was measured under mismatch by the sense_amp bench, which holds the extracted strip with the
+column's bitline load, sets the bitline through a switch in 3 mV steps from vref - 45 mV to
+vref + 45 mV before sae, and reads the decision (schematic blocks with the extracted strip,
+fixed-seed samples, `make offset`, 2026-12-21).
 
-| Corner | Mean (mV) | Sigma (mV) | Range over 30 samples (mV) |
-|---|---|---|---|
-| tt | +1.9 | 7.3 | -11.2 to +25.1 |
-| ss_cold | +0.6 | 7.3 | -13.1 to +21.8 |
-| ff_hot | +4.9 | 8.5 | -10.5 to +31.8 |
+| Corner | Samples | Mean (mV) | Sigma (mV) | Range (mV) |
+|---|---|---|---|---|
+| tt | 30 | +1.8 | 8.8 | -19.7 to +19.6 |
+| ss_cold | 15 of 30 | -1.9 | 10.3 | -21.3 to +17.5 |
+| ff_hot | not rerun with the 17.3 fF reference | | | |
 
-A positive offset means the latch reads a hit until the bitline is that far above vref. The sigma
-is inside the 10 mV of the read budget at the three corners.
-
-With a hit at 0.45 V and an empty bitline at vdd, the read keeps more than 300 mV on both sides
-of vref at every corner in the column bench, about 40 times the offset's sigma.
+A positive offset means the latch reads a hit until the bitline is that far above vref. The ss_cold
+run was stopped after 15 samples for time, and ff_hot was not rerun after the reference changed, so
+the table is incomplete. The sigma at ss_cold is at the 10 mV of the read budget. With a hit near
+0.45 V and an empty bitline at vdd, the column bench keeps more than 300 mV on both sides of vref
+at every corner, about 30 times the offset's sigma.
 
 ## Window edge jitter
 

@@ -152,6 +152,12 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 
 **Missed hit at ss_cold under a second draw (open).** With the smooth SPAD, ss_cold seed 4242 sample 6 read one bit wrong (pixel 0, drawn): the avalanche quenched near 0.1 V, the cathode sat at 0.18 to 0.34 V and the sense node dipped only to 0.24 V, so det never set (column, schematic with the extracted strip, 2026-12-21). The old model re-fired for the whole 0.2 ns photon and held the cathode at 0.03 V, which stored the hit. The sense inverter and keeper against the cascode at 1.08 V and -40 C are marginal under mismatch.
 
+**Trim runs stopped at tt as the window latch cleared.** With the latch clear starved from the iref pin by one unit, its ramp fell at about 0.2 V/ns into the window latch, and the nominal trim run at tt stopped with 'timestep too small' at 1520.6 ns, 20.5 ns after a search trigger, and tt sample 8 at 1070.2 ns (clean-clone run, 2026-12-21). Two inverters now square the ramp before it clears the latch, and the same tt run reaches its end (code 13, 5.042 ns, trim bench, schematic with the extracted strip).
+
+**Early photon on pixel 7 read as a hit.** The trim bench's photon at 4.6 ns lasted 0.4 ns, and at ss_cold the arming ramp had started before it ended, so the SPAD fired as it armed: pixel 7 read a hit and its cathode crossed half of vddh 8.4 to 9.0 ns after trig at ss_cold, sf_cold and tt sample 4 (clean-clone run, 2026-12-21). The photon is now 40 ps long and ends at 4.62 ns.
+
+**Jitter deck's operating point at ss_cold.** The jitter bench released reset in its DC value, so the window latch was free in the operating point, which failed at ss_cold. The deck now holds reset through it, as the trim deck does.
+
 ## Strip layout
 
 **Extracted pixel never set its latch.** In the first drawn strip the dead_time bench (tt, extracted) read 48.9 ns, as det never rose and the pixel re-armed only in the next window, because every inner net carried 15 to 20 fF of wiring and a check 0.05 um too strict pushed all risers to one half of the tile. Risers now go nearest their terminals, nets share tracks, and the pixel shrank from 57 to 37 um.
