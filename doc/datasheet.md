@@ -196,23 +196,24 @@ its drain at the inverter's threshold and its gate on the generator's own bias t
 follower, so the spectrum of its drain current holds the starver, the mirror, the DAC and the iref
 source. The charge that noise adds over the ramp time T, the integral of S_i(f) (T sinc(fT))^2 from
 1 kHz up, divided by the stage current, is the edge's jitter. Drift below 1 kHz is left to the trim,
-which a burst can repeat. The sampler's part is the input-referred noise of one of its input devices
-at the decision point, averaged over its 90 ps decision, for both devices, over the slope of the
-replica's edge.
+which a burst can repeat. The arbiter's part is the input-referred noise of one of its NOR gates'
+input devices at the switching point, averaged over the gate's own decision (the time from the
+replica's edge to the arbiter's outputs splitting by half of vdd), for both inputs, over the slope
+of the replica's edge. The bench holds reset through its operating point, so the bias is that of
+the closed column between windows.
 
-| Corner | Ramp time (ns) | Edge jitter (ps rms) | Sampler (ps rms) | Search decision (ps rms) |
-|---|---|---|---|---|
-| tt | 3.08 | 9.9 | 0.17 | 9.9 |
-| ss_cold | 3.03 | 11.7 | 0.54 | 11.7 |
-| ff_hot | 2.99 | 9.7 | 0.09 | 9.7 |
-| sf_cold | 2.91 | 9.5 | 0.41 | 9.5 |
-| fs_hot | 3.29 | 10.2 | 0.10 | 10.2 |
+| Corner | Ramp time (ns) | Ramp current (uA) | Edge jitter (ps rms) | Arbiter (ps rms) | Search decision (ps rms) |
+|---|---|---|---|---|---|
+| tt | 2.92 | 3.93 | 8.9 | 0.20 | 8.9 |
+| ss_cold | 2.85 | 3.55 | 8.8 | 0.44 | 8.8 |
+| ff_hot | 2.85 | 4.19 | 8.8 | 0.14 | 8.8 |
+| sf_cold | 2.78 | 3.68 | 8.6 | 0.41 | 8.6 |
+| fs_hot | 3.11 | 4.10 | 9.2 | 0.14 | 9.2 |
 
-These are estimates on the schematic at code 32 (jitter bench, 2026-12-21). The edge budget gives
-noise 10 ps, which ss_cold (11.7 ps) and fs_hot (10.2 ps) exceed. The gate_delay row takes the
-mean edge and is met with room at those corners, and the excess is listed in signoff/pending. A
-larger ramp capacitor at a larger current would lower it, as the jitter goes as the square root of
-the ramp's charge over the current.
+These are estimates on the schematic at code 32 (`make jitter`, 2026-12-21, after the delay line's
+arming MIM went to 4.9 fF and vbn was decoupled). Every corner is inside the 10 ps noise term of
+the edge budget. An earlier run on the first delay line and the StrongARM sampler read 9.5 to 11.7
+ps with the reset released in its operating point.
 
 ## Model
 
