@@ -94,6 +94,8 @@ Each note gives the symptom, the cause, the fix and the run that shows it.
 
 **Operating point lost at ss_cold.** After the delay-line changes the trim bench at ss_cold failed its operating point ('timestep too small', gmin and source stepping failed), and small changes to the generator moved the failure in and out. The decks started with rst_n high, so the window latch and the tap logic were free in the operating point. The trim and wake decks now hold reset through it, as the column deck does, and release it before the edge that the co-simulated flops need.
 
+**Edge jitter over its 10 ps term (closed).** The jitter estimate read 11.7 ps rms at ss_cold and 10.2 ps at fs_hot (jitter bench, code 32, schematic, 2026-12-21), set by the arming ramp's 3 ns at about 2 uA. With the arming MIM at 4.9 fF and vbn decoupled, the ramp runs at 3.6 to 4.2 uA for 2.8 to 3.1 ns, and the estimate reads 8.6 to 9.2 ps at the five corners (make jitter, 2026-12-21).
+
 ## Column and benches
 
 **Reset at time zero.** With rst_n low from time zero the trim bench kept code 32 with busy high (en at X in Icarus), and with rst_n high the gate_gen bench found the window latch set at ss and 105 C and two column mismatch runs found no operating point. The trim bench now pulls rst_n low at 2 ns, the gate_gen bench holds reset through the operating point, and the column deck holds rst_n low through it, raises it at 1 ns and lowers it at 2 ns.
