@@ -1,4 +1,4 @@
-kiln-gate gate step: the arming edge at pixel 7 at the trim decks' largest step and at half of it
+kiln-gate gate step: the arming edge at pixel 7 at the decks' step and tolerance, and at finer ones
 .include ../cells/kiln_column.sp
 .include spad.sp
 .include iref_source.sp
@@ -57,8 +57,13 @@ xspad7 cath7 anode 0 spad
 
 .save v(trig) v(cath7) v(vdd) v(vddh)
 
-* The co-simulated decks step at most 0.5 ns. The second window is measured at that step and
-* again at 0.25 ns, and the difference is the resolution of their edge figures.
+* The trim, wake and admission decks step at most 0.5 ns with a charge tolerance of 1e-16 C. The
+* window at 30 ns is measured with those and again at half the step and a tenth of the charge
+* tolerance, and the difference is the resolution of their edge figures. With ngspice's own
+* 1e-14 C the step check saw no node of the column, and halving the step alone moved this edge
+* by 3 ps while the tolerance moved it by 25 ps; at 1e-15 C it sat 10 ps from the finer run
+* (tt, code 14, 2026-12-21).
+.options chgtol=1e-16
 .control
 tran 0.1n 52n 0 0.5n
 let half = v(vdd)[0] / 2
@@ -70,6 +75,7 @@ meas tran t7 when v(cath7)=$halfhv rise=1 td=25n
 let delay = (t7 - t_trig) * 1e9
 set coarse = "$&delay"
 reset
+option chgtol=1e-17
 tran 0.1n 52n 0 0.25n
 meas tran t_trig when v(trig)=$halfv rise=1 td=25n
 meas tran t7 when v(cath7)=$halfhv rise=1 td=25n

@@ -68,6 +68,10 @@ xsamp rep ref samp vdd 0 kiln_sampler
 * Every window steps through the stimulus' grid of breakpoints from 1.1 ns before its trig edge
 * to 7 ns after it, so the arming edges of all windows share one step pattern. Between windows
 * nothing is measured, and the column decks' largest step of 0.5 ns serves.
+* The edges of this deck are its figures, so it takes a tenth of the configuration's charge
+* tolerance: at 1e-15 C an arming edge sat 10 ps from a run at half the step and 1e-17 C, at
+* 1e-16 C under 1 ps (gate_step bench, tt, schematic, 2026-12-21).
+.options chgtol=1e-16
 .control
 tran 50p 2384n 0 0.5n
 set wr_singlescale

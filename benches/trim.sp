@@ -100,6 +100,10 @@ xspad7 cath7 anode ph7 spad
 * The largest step is set by accuracy. The arming edge of a window moved by up to 0.12 ns
 * between a 1 ns and a 0.25 ns step, and by up to 40 ps between 0.5 and 0.25 ns (wake bench,
 * sf_cold), because the ramps' small nodes leave the truncation error to the largest step.
+* The edges of this deck are its figures, so it takes a tenth of the configuration's charge
+* tolerance: at 1e-15 C an arming edge sat 10 ps from a run at half the step and 1e-17 C, at
+* 1e-16 C under 1 ps (gate_step bench, tt, schematic, 2026-12-21).
+.options chgtol=1e-16
 .control
 tran 2n 2560n 0 0.5n
 

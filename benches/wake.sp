@@ -69,6 +69,10 @@ xspad7 cath7 anode 0 spad
 * Started from the control block alone, so that batch mode runs it once. With a 1 ns largest
 * step, one window after the wake-up came 0.12 ns early, which moves the wake-up time by a
 * trigger period; with 0.5 ns the windows stay within 40 ps of those at 0.25 ns.
+* The edges of this deck are its figures, so it takes a tenth of the configuration's charge
+* tolerance: at 1e-15 C an arming edge sat 10 ps from a run at half the step and 1e-17 C, at
+* 1e-16 C under 1 ps (gate_step bench, tt, schematic, 2026-12-21).
+.options chgtol=1e-16
 .control
 save trig pd cath7 xcol.gate frame busy
 tran 2n 3550n 0 0.5n
