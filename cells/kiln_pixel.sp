@@ -76,11 +76,12 @@ xcm mem vss cap_cmim w=8u l=6u
 xrst mem rst_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Gate device on the memory side. Next to vss, its channel charge kicks the floating
 * middle node below vss at every gate fall, and the det device then drains an empty mem.
-* 0.3u/0.13u gate device: a stored hit rises by part of its channel charge at every window,
-* so it stays small. 0.6u/0.13u det device: with it the stack empties 72 fF in about 2.2 ns
-* at ss_cold, inside det's 3.5 ns there.
-xsg mem gate stk vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsd stk det vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* 0.6u/0.13u gate device and 1.2u/0.13u det device. Half these widths emptied 72 fF in about
+* 3 ns at ss_cold, so capture ended 1.6 ns before gate fell there and a hit 1.9 ns before it
+* read empty on a drawn pixel at sf_cold. A stored hit rises by part of the gate device's channel
+* charge at every window, which the retention margin must still cover.
+xsg mem gate stk vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsd stk det vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * 0.3u/0.13u: leaks as little as a 0.15u device into a stored hit (about 0.3 nA at ff_hot),
 * because of the narrow-width threshold shift, with 0.7 of its threshold spread. Keep L at the
 * minimum, because longer lv devices leak more at ff_hot in this kit.

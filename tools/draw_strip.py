@@ -599,7 +599,7 @@ def pixel_tile():
             # the hold-off switch and its long device, with dhx kept in the channel below
             mos("nmos", "d1b", "det", "dhx", "0.3u", lv, flip=True),
             mos("nmos", "dhx", "vdd", "vss", "0.15u", "2.5u", flip=True),
-            mos("nmos", "stk", "det", "vss", "0.6u", lv, flip=True),
+            mos("nmos", "stk", "det", "vss", "1.2u", lv, flip=True),
             mos("nmos", "clrb", "rch", "dpx", "0.3u", lv, flip=True),
             mos("nmos", "dpx", "vdd", "vss", "0.15u", "1.2u", flip=True),
             tap("ptap", "vss"),
@@ -607,7 +607,7 @@ def pixel_tile():
         Row("res", [
             # contacts at the left end, far from the floating stk node, which the cathode's swing would pump
             Device("rhigh", {"a": "cath", "b": "vq"}, w="0.5u", l="11u", b=3, left=True),
-            mos("nmos", "mem", "gate", "stk", "0.3u", lv),
+            mos("nmos", "mem", "gate", "stk", "0.6u", lv),
             mos("nmos", "bl", "rsel", "mem", "0.3u", lv),
             tap("ptap", "vss"),
         ], gap=0.6),
