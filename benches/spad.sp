@@ -20,15 +20,22 @@ bex ex 0 v = 100 * tanh((v(cath, anode) - 12) / 100)
 * knee itself, times a latch state of about 1e-9 at rest.
 bav cath anode i = v(on) * (v(ex) + sqrt(v(ex) * v(ex) + 1e-4)) / 2k
 
-* latch state, 5 ps
+* latch state, 20 ps
+* An avalanche builds up over tens of ps. With a 5 ps state and the loop gain of 10 of its
+* 50 mV sigmoid, the state regenerated with a time constant of about 0.6 ps, and with the
+* charge tolerance of the configuration column runs stopped with 'timestep too small' as a
+* photon set it (tt sample 4 at 1009.72 ns, 0.03 ns into its photon, 2026-12-21); at 20 ps
+* that run and four more that had stopped read both patterns.
 * A photon sets it only above 0.5 V of excess bias (50 mV wide), so the clamped cathode sits
-* ten widths below that threshold. The hold term needs the avalanche current above 100 uA
-* (0.1 V over breakdown, 10 mV wide) and is gated by the state's own sigmoid around one half.
+* ten widths below that threshold. The hold term needs the avalanche current above 120 uA
+* (0.12 V over breakdown, 10 mV wide), because the 20 ps state lets go some 25 uA after it:
+* the avalanche ends near 93 uA at tt (spad_check). It is gated by the state's own sigmoid
+* around one half.
 * A plain smooth OR of photon and hold has a loop gain of one in its off state and fires by
 * itself; gated, the off state's loop gain is below 1e-7.
 bset set 0 v = 1 - (1 - (0.5 + 0.5 * tanh((v(ph) - 0.5) / 0.05)) * (0.5 + 0.5 * tanh((v(ex) - 0.5) / 0.05)))
-+ * (1 - (0.5 + 0.5 * tanh((v(on) - 0.5) / 0.05)) * (0.5 + 0.5 * tanh((v(ex) - 0.1) / 0.01)))
++ * (1 - (0.5 + 0.5 * tanh((v(on) - 0.5) / 0.05)) * (0.5 + 0.5 * tanh((v(ex) - 0.12) / 0.01)))
 rstate set on 1k
-cstate on 0 5f
+cstate on 0 20f
 
 .ends spad

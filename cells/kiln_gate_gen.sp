@@ -24,10 +24,12 @@ xsw nsrc pdb vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.
 * pulls it back, while the diode clamps it at once when kicked up. On 0.2 uA it sagged by
 * 0.3 V in operation (trim bench, sf_cold), which slowed every sense node. 2 uA recovers a
 * window's kick in about 15 ns. The diode is widened with the current to keep its level.
-xnc vc1 iref nsrc vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* One 0.5u/4u unit (1 uA) in the reference branch and a 1:2 PMOS mirror: the output keeps its
+* 2 uA and the branch from vddh that only sets the mirror's gate costs 1 uA, not 2 (3.3 uW).
+xnc vc1 iref nsrc vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkc vc2 vdd vc1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpc1 vc2 vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpc2 vcas vc2 vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpc2 vcas vc2 vddh vddh sg13_hv_pmos w=2u l=2u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdc vcas vcas vdd vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xvoff vcas pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends kiln_vcas

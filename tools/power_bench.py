@@ -299,8 +299,9 @@ set wr_vecnames
 wrdata column_outputs.txt win hit samp dvalid
 quit
 .endc
-* no step longer than the co-simulated RTL's 1 ns precision
-.tran 2n {T_END * 1e9:g}n 0 1n
+* the largest step of every co-simulated column deck; at 1 ns, with the charge tolerance of the
+* configuration, this deck stopped at tt 18.8 ns after a trigger, as the window latch cleared
+.tran 2n {T_END * 1e9:g}n 0 0.5n
 .meas tran i_vdd avg i(vdd) from={T_FROM * 1e9:g}n to={T_TO * 1e9:g}n
 .meas tran i_vddh avg i(vddh) from={T_FROM * 1e9:g}n to={T_TO * 1e9:g}n
 .meas tran i_vdd_full avg i(vdd) from={T_FROM * 1e9:g}n to={FULL_TO * 1e9:g}n

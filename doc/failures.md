@@ -84,7 +84,7 @@ Each note gives the symptom, the cause, the fix and the run that shows it.
 
 **LSB of about 85 ps at the fast corners (open).** One LSB moves pixel 7 by 84 ps at ff, 1.32 V, 3.6 V, -40 C and 85 ps at ff_hot, against 50 ps in the edge budget, which puts the budget's sum at 175 ps against the 150 ps of the specification (gate_gen bench at the searched code and the next, schematic). A stage's delay goes as 1/I and the DAC is linear, so at the fast corners' codes 5 to 8 one unit is a large step, and a 6-bit linear DAC cannot span 3.3 and keep 50 ps there. Moving the search's threshold earlier (replica junction stand-in 20 to 24 fF, sampler clock load 13.5 to 6 fF) ends the searches at 4.91 ns (ss_cold) to 5.14 ns (ff_hot), which leaves ff_hot 11 ps inside its limit (trim bench, schematic). A trim of the ramp's MIM in place of its current would give even steps of about 40 ps by our estimate.
 
-**First window after an idle stretch late.** At ff_hot and code 8 the first window after 100 ns or more without one armed pixel 7 89 ps later than the windows 50 ns apart after it (memory bench, gate generator with eight loaded pixels, schematic, 2026-12-21), so the first window of each exposure and each search trial sat apart, and the trim bench's first window read 5.139 ns. The arming starvers' sources floated between windows and crept up through the starver, and the 15-unit starvers of the window end and the latch clear kicked vbn by 65 mV at every window's end, 2.4 mV of it still there 30 ns later. The arming taps' sources are now held at vbn between windows, those two stages are starved from the iref pin with one unit each, and vbn carries 0.6 pF. The same bench then read 11 ps at ff_hot. At ss_cold (code 30) it read 29 ps, because o1 also switched the arm pulse end's and the window end's stages, whose floating sources loaded it by the time since the last window; with o1 driving the arming path alone it reads 20 ps, 11 ps after 300 ns of idle (open). Holding those two sources at the iref pin gave 12 ps but lost the trim bench's operating point at ss_cold.
+**First window after an idle stretch late.** At ff_hot and code 8 the first window after 100 ns or more without one armed pixel 7 89 ps later than the windows 50 ns apart after it (memory bench, gate generator with eight loaded pixels, schematic, 2026-12-21), so the first window of each exposure and each search trial sat apart, and the trim bench's first window read 5.139 ns. The arming starvers' sources floated between windows and crept up through the starver, and the 15-unit starvers of the window end and the latch clear kicked vbn by 65 mV at every window's end, 2.4 mV of it still there 30 ns later. The arming taps' sources are now held at vbn between windows, those two stages are starved from the iref pin with one unit each, and vbn carries 0.6 pF. The same bench then read 11 ps at ff_hot. At ss_cold (code 30) it read 29 ps, because o1 also switched the arm pulse end's and the window end's stages, whose floating sources loaded it by the time since the last window; with o1 driving the arming path alone it reads 20 ps, 11 ps after 300 ns of idle (open). Holding those two sources at the iref pin gave 12 ps but lost the trim bench's operating point at ss_cold. In the column the first window after 200 ns of idle at ss_cold then armed 30 to 90 ps apart from the next; with the charge tolerance of the note 'Edges moved with the placement of time points' the two sit 10 to 13 ps apart (trim bench, ss_cold, codes 34 to 36, 1e-16 C, 2026-12-21), so the larger figure came from the time points.
 
 **Search landed by corner.** After that change the searched edge sat 133 ps early at sf_cold and 14 ps late at fs_hot (trim bench, schematic with the extracted strip, 2026-12-21). The replica's readout (sense inverter, two buffers, 51 fF return wire) took 356 ps at ss_cold and 138 ps at fs_hot after pixel 7's cathode crossed half of vddh, against 132 and 80 ps through the sampler's clock buffer, and the StrongARM added 70 to 110 ps of its own. The sampler is now an arbiter of two NOR gates, fed by the replica's edge and by ref through a copy of the replica's readout, with an output latch open while ref is high. The edge then landed 21 to 69 ps late, because the search keeps a bit while the edge is late and the replica's sense trips before its cathode reaches half of vddh. With 35 fF in place of 51 fF on the ref path it lands within -75 to +42 ps of 5.0 ns at the five corners (trim bench, nominal, 2026-12-21); sf_cold is earliest, where vddh is 3.6 V and the cathode takes longest from the sense trip to half of vddh.
 
@@ -130,7 +130,9 @@ That window is not explained, so the RTL keeps 100 ps and fs_hot sample 2 stays 
 
 At 0.5 ns, with the present pixel and gate generator, a run takes about 15,000 iterations, 101 s alone on one core at tt.
 
-**Trim and wake edges off with a 1 ns step.** With a 1 ns step the wake bench at sf_cold put one window 0.12 ns early, so the wake-up time jumped from 647 to 847 ns. Trim runs stopped at ff, 1.32 V, 3.6 V, -40 C, at tt with trig 7.5 ns off the clock and in five of eight tt mismatch samples, and at one code moved pixel 7 by up to 86 ps (ff_hot, code 8). The ramps' inverters sit on nodes of a few fF, so the largest step sets each stage's error. At 0.5 ns those trim runs go through and the windows come within 40 ps of a 0.25 ns run, which is the accuracy of the gate_delay and wake_up figures.
+**Trim and wake edges off with a 1 ns step.** With a 1 ns step the wake bench at sf_cold put one window 0.12 ns early, so the wake-up time jumped from 647 to 847 ns. Trim runs stopped at ff, 1.32 V, 3.6 V, -40 C, at tt with trig 7.5 ns off the clock and in five of eight tt mismatch samples, and at one code moved pixel 7 by up to 86 ps (ff_hot, code 8). The ramps' inverters sit on nodes of a few fF, so the largest step sets each stage's error. At 0.5 ns those trim runs go through and the windows came within 40 ps of a 0.25 ns run; the note below finds that the step was not what set the error.
+
+**Edges moved with the placement of time points.** At ss_cold the trim bench landed at 4.855 ns and at ss, 105 C at 4.791 ns, the wake bench at ss_cold put its first window 215 ps early or stopped, and one code's window moved by up to 61 ps from one trigger to the next (trim, ss_cold, code 34, schematic with the extracted strip, clean-clone run at a4abc8c, 2026-12-21). The step crossed the ramp inverters' switching in strides of 0.3 to 0.5 ns: ngspice's truncation check never asks a charge to be closer than reltol times chgtol, and its 1e-14 C is more than any node of the column holds, so no node ever cut the step. The gate_step bench missed it, as halving the step moved the edge by 3 ps while the tolerance alone moved it by 25 ps (tt, code 14). With 1e-15 C for every deck the same window repeats within 15 ps, the code-40 window of that search moved from 4.611 to 4.713 ns, ss_cold lands at 4.953 ns and ss, 105 C at 4.944 ns, the wake's first window sits 62 ps early at ss_cold, and the column at sf_cold sample 3 and trigger_admission at tt, which had stopped, run through (dev runs, 2026-12-21). At 1e-15 C an edge still sat 10 ps from a run at half the step and 1e-17 C, so the trim, wake and admission decks take 1e-16 C, and the gate_step bench now holds them against half the step and a tenth of that (1.15 ps at tt). A column run costs 1.5 times as much (51 to 76 s at tt) and a trim run 1.8 to 2.3 times.
 
 **Power-down run stopped after the wake at ff_hot.** The pd_current bench (ff_hot, schematic) stopped with 'timestep too small' at 519 ns at node vref, which the deck drove through 1 kOhm with no capacitance. vref now carries the column bench's 20 fF wire.
 
@@ -144,13 +146,15 @@ At 0.5 ns, with the present pixel and gate generator, a run takes about 15,000 i
 
 The next lever is the 480 ns wake-up hold-off at the start of every co-simulated deck, which needs the wake bench to show the bias settled sooner at every corner.
 
-**End of capture ahead of gate falling.** The window_end bench steps a hit through the last 3 ns before gate falls. The last hit that still reads as a hit comes 695 ps (ff_hot) to 1587 ps (ss_cold) before gate falls, with a blur of 138 to 403 ps, because the gate and det stack empties 72 fF in 1.6 to 2 ns at the cold corners (window_end, schematic with the extracted strip, 2026-12-21). The window is 10.4 to 12.3 ns long, so capture still spans 10 ns; a wider stack would pump more charge into stored hits (open as a design choice).
+**End of capture ahead of gate falling.** The window_end bench steps a hit through the last 3 ns before gate falls. The last hit that still reads as a hit comes 695 ps (ff_hot) to 1587 ps (ss_cold) before gate falls, with a blur of 138 to 403 ps, because the gate and det stack empties 72 fF in 1.6 to 2 ns at the cold corners (window_end, schematic with the extracted strip, 2026-12-21). The window is 10.4 to 12.3 ns long, so capture still spans 10 ns. Then, with the charge tolerance of the note 'Edges moved with the placement of time points', the trim bench at sf_cold read its hit 14.0 ns after trig on drawn pixel 3 as empty (220 mV on the wrong side), 1.9 ns before gate fell (trim, sf_cold, code 14, 2026-12-21). The stack is now twice as wide (0.6u gate, 1.2u det device, drawn and schematic): the last stored hit comes 1135 ps (ss_cold) and 932 ps (sf_cold) before gate falls with a blur of 188 and 156 ps, the same trim run reads every bit with 341 mV of margin, and a stored hit rises 81 mV in the retention bench against 76 mV, with 353 mV of margin (window_end, trim and retention, schematic with the extracted strip, 2026-12-21).
 
 **Trim run stopped as the window closed at ff_hot.** After the delay-line change the nominal trim run at ff_hot stopped with 'timestep too small' at 1.319 us, 19 ns after a search trigger, as pixel 7's cathode was clamped back to 0 V onto the bench SPAD's knee. With the smooth SPAD model the same run reaches its end (trim bench, ff_hot, 2026-12-21).
 
-**Bench SPAD resting on its own knee.** The bench SPAD took its current as max(v - 12, 0) / 1k and set its latch on v(cath, anode) > 12 V, and an unarmed pixel clamps its cathode at 0 V, which is exactly 12 V across the junction. ngspice cut its step to nothing there (the patterns run at fs_hot sample 2 at 665.8 ns), and an avalanche held up by the arming device crawled through the hard 100 uA hold level (early_hit deck, fs, 1.08 V, -40 C: no progress past 35.78 ns in 10 minutes). The model is now smooth: a 5 mV knee, a photon that sets the latch only above 0.5 V of excess bias, and a hold term gated by the state's own sigmoid, so the off state cannot fire by itself. The first smooth version overflowed in the operating point (fs_hot samples 1, 3 and 5), so the excess bias is bounded at 100 V. The spad_check bench holds its known answers (fires, quenches in 117 ps at 94.6 uA, recovers in 9.95 ns, ignores a photon when unarmed), fs_hot sample 2 reads both patterns with 415.9 mV of margin, and a column with every hit inside the arming pulse runs in 89 to 94 s at ff_hot and sf_cold (column and column_arm_photons, schematic with the extracted strip, 2026-12-21).
+**Bench SPAD resting on its own knee.** The bench SPAD took its current as max(v - 12, 0) / 1k and set its latch on v(cath, anode) > 12 V, and an unarmed pixel clamps its cathode at 0 V, which is exactly 12 V across the junction. ngspice cut its step to nothing there (the patterns run at fs_hot sample 2 at 665.8 ns), and an avalanche held up by the arming device crawled through the hard 100 uA hold level (early_hit deck, fs, 1.08 V, -40 C: no progress past 35.78 ns in 10 minutes). The model is now smooth: a 5 mV knee, a photon that sets the latch only above 0.5 V of excess bias, and a hold term gated by the state's own sigmoid, so the off state cannot fire by itself. The first smooth version overflowed in the operating point (fs_hot samples 1, 3 and 5), so the excess bias is bounded at 100 V. The spad_check bench held its known answers (fires, quenches in 117 ps at 94.6 uA, recovers in 9.95 ns, ignores a photon when unarmed; 136 ps, 92.5 uA and 9.98 ns at tt with the 20 ps state of the note 'Column runs stopped as a photon set the bench SPAD'), fs_hot sample 2 reads both patterns with 415.9 mV of margin, and a column with every hit inside the arming pulse runs in 89 to 94 s at ff_hot and sf_cold (column and column_arm_photons, schematic with the extracted strip, 2026-12-21).
 
-**Stops as a window closes (open).** With the smooth SPAD, trim runs still stopped 17.8 to 18.6 ns after a search trigger (ff_hot, seed 4242: sample 5 at 1768.50 ns and phase 2.5 at 1768.21 ns, 'cause unrecorded'), and one column run stopped 0.8 ns after sae rose in a read (fs_hot sample 6 at 1197.74 ns). Each stop repeats from its own folder, on the first step into the window latch's flip while win falls into the co-simulated logic, or while the sense amplifier's latch drives hit into it. Tying the logic's win input to 0 V, or a bridge on win that fed nothing, carried the trim run through; the logic's outputs did not change in that stretch. Squaring the latch-clear ramp with two inverters, and a kit buffer on every logic input, each moved the stop to other samples and were reverted.
+**Stops as a window closes (open).** With the smooth SPAD, trim runs still stopped 17.8 to 18.6 ns after a search trigger (ff_hot, seed 4242: sample 5 at 1768.50 ns and phase 2.5 at 1768.21 ns, 'cause unrecorded'), and one column run stopped 0.8 ns after sae rose in a read (fs_hot sample 6 at 1197.74 ns). Each stop repeats from its own folder, on the first step into the window latch's flip while win falls into the co-simulated logic, or while the sense amplifier's latch drives hit into it. Tying the logic's win input to 0 V, or a bridge on win that fed nothing, carried the trim run through; the logic's outputs did not change in that stretch. A kit buffer on every logic input moved the stop to other samples and was reverted; squaring the latch-clear ramp with two inverters (kept, see below) did the same. With the charge tolerance of the note 'Edges moved with the placement of time points', the power bench's column deck, then the one co-simulated deck at a 1 ns step, stopped at tt at 718.77 ns, 18.8 ns after a trigger, on the step into the window latch's flip: clr had fallen to 1.11 V and qb had not moved (power, tt, schematic with the extracted strip, rerun alone, 2026-12-21). The same deck at 1e-16 C, or at the 0.5 ns step of every other co-simulated deck, runs through, and it now steps 0.5 ns. The cause inside the co-simulation is still not found.
+
+**Column runs stopped as a photon set the bench SPAD.** With the charge tolerance of the note 'Edges moved with the placement of time points', 6 of 40 patterns runs stopped with 'timestep too small' (clean-clone run at be6a3d5, 2026-12-21): tt sample 4 at 1009.72 ns, 0.03 ns into pixel 5's photon, with the SPAD's state at 0.0004, fs_hot samples 2 and 3 at photons too, ss_cold sample 5 and ff_hot sample 6 as the window closed, and sf_cold sample 5 in its operating point. The SPAD's latch state had a 5 ps time constant behind a sigmoid of gain 10, so it regenerated in about 0.6 ps, far faster than an avalanche builds up. With a 20 ps state (and the hold threshold at 0.12 V, so the avalanche still ends near 93 uA at tt, spad_check) those five transient runs read both patterns with 341 to 419 mV of margin (reruns of the same decks, 2026-12-21), and sf_cold sample 5 found its operating point in a fresh run.
 
 **Missed hit at ss_cold under a second draw (open).** With the smooth SPAD, ss_cold seed 4242 sample 6 read one bit wrong (pixel 0, drawn): the avalanche quenched near 0.1 V, the cathode sat at 0.18 to 0.34 V and the sense node dipped only to 0.24 V, so det never set (column, schematic with the extracted strip, 2026-12-21). The old model re-fired for the whole 0.2 ns photon and held the cathode at 0.03 V, which stored the hit. The sense inverter and keeper against the cascode at 1.08 V and -40 C are marginal under mismatch.
 
@@ -183,6 +187,13 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 **Wake-up state not set by name.** The first such deck read no dvalid, because synthesis had stored the flops that reset to 1 inverted under other names. Every switched flop now resets to 0, synthesis keeps the job encoding, and the bench fails if a flop it sets is missing.
 
 **Logic's share of active power over its budget (open).** The power bench (tt, schematic, 2026-12-21) first measured 209.0 uW against 200 uW, 45.9 uW of it in the logic against a 20 uW share, because every flop on the free-running clock costs about 1 uW. With the job machine, the win synchroniser and the search registers on gated clocks it measures 35.6 uW for the logic and 198.7 uW in all. In steady exposure the switched part still draws about 16 uW, mostly in the seven request flags and the clock gate on the free-running clock.
+
+**Full gating over 200 uW (open).** With 20 windows in a microsecond and no read the power bench first read 199.6 uW (tt, clean-clone run, 2026-12-21), and with the charge tolerance of the note 'Edges moved with the placement of time points' it reads 211.5 uW, and the measured microsecond of the active_power row 197.0 uW; at a tenth of that tolerance the two read 211.5 and 197.2 uW (power, tt, schematic, 2026-12-21), so the bench holds its figures within 0.2 uW. A column deck at a fixed code (tt, no photons) draws 1.30 pC from vddh a window in the gate generator, 0.77 pC in the eight pixels' arming and 0.10 pC in the replica; the generator's drive lines hold about 0.55 pC of it. The attempts:
+- The vcas mirror's reference branch now runs on one 1 uA unit with a 1:2 PMOS mirror, so vcas keeps its 2 uA: 193.9 and 208.4 uW (kept).
+- Shifter loads of 0.3u/0.6u in place of 0.3u/1u saved 0.5 uA of vddh at tt and cost 0.2 uA at sf_cold (not kept).
+- A vq driver of 1.5u in place of 3u saved 1.3 uA of vddh in the generator but the pixels drew 0.5 uA more through the slower vq (not kept).
+
+The replica arms in every window though only the search needs it, about 13 uW with its readout; gating it takes a search line from the logic to the column.
 
 **vdd_sw droop is mostly the header's drop (open).** At ss_cold vdd_sw sits 27 mV under vdd with the switched part clocked, and 35 mV after a running clock edge (power_switch, schematic, 2026-12-21). Ten sg13g2_inv_1 at 1.08 V less 40 mV are 12.3% slower at ss -40 C and 9.5% at ss 105 C (droop_derate), against the flow's 5% derate, which would take 0.32 ns of the sae path's 0.324 ns of setup slack. A 144 um header gave 21 mV and 6.5%, and was not kept until its power-down leakage is measured.
 
