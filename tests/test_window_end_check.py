@@ -18,6 +18,15 @@ def stored(offset):
     return VDD * share
 
 
+EARLY_OFFSETS = [round(4.6e-9 + 0.1e-9 * step, 13) for step in range(8)]
+
+
+def stored_early(offset):
+    """Known answer: no hit until 4.85 ns after trig, a full hit from 4.95 ns, linear between."""
+    share = min(max((offset - 4.85e-9) / 0.1e-9, 0.0), 1.0)
+    return VDD * (1.0 - share)
+
+
 MEMORY_F = 72e-15
 BITLINE_F = 45e-15
 
@@ -31,19 +40,25 @@ def probe(time, capacitance, current, start=1.21):
     return level, [current if moment > PROBE_S else 0.0 for moment in time]
 
 
-def bench(level=stored, offsets=OFFSETS, gate_falls=True, memory_f=MEMORY_F, bitline_f=BITLINE_F):
+def bench(level=stored, offsets=OFFSETS, gate_falls=True, memory_f=MEMORY_F, bitline_f=BITLINE_F,
+          early_level=stored_early, early_offsets=EARLY_OFFSETS):
     """Table of a run on a 20 ps grid: windows 50 ns apart from 30 ns, gate falling 16 ns after each
     trig edge, the memories reset from 28 ns after it, four photons a window, and the capacitance
     probes after the last window."""
     def index(moment):
         return round(moment / STEP)
 
-    windows = (len(offsets) + 3) // 4
+    late_windows = (len(offsets) + 3) // 4
+    windows = late_windows + (len(early_offsets) + 3) // 4
     count = index(PROBE_S + 18e-9)
     starts = [index(30e-9 + window * 50e-9) for window in range(windows)]
     period = index(50e-9)
     table = {"time": [number * STEP for number in range(count)]}
     gate = [0.0] * count
+    trig = [0.0] * count
+    for start in starts:
+        trig[start:start + index(5e-9)] = [VDD] * index(5e-9)
+    table["trig"] = trig
     reset = [0.0 if number < index(25e-9) else VDD for number in range(count)]
     for start in starts:
         if gate_falls:
@@ -61,6 +76,13 @@ def bench(level=stored, offsets=OFFSETS, gate_falls=True, memory_f=MEMORY_F, bit
         table[f"ph{pixel}"][photon:photon + index(0.3e-9)] = [1.0] * index(0.3e-9)
         end = starts[window] + index(28e-9)
         table[f"xcol.xpix{pixel}.mem"][photon:end] = [level(offset)] * (end - photon)
+    for number, offset in enumerate(early_offsets):
+        window, slot = divmod(number, 4)
+        pixel = 4 + slot
+        photon = starts[late_windows + window] + index(offset)
+        table[f"ph{pixel}"][photon:photon + index(0.04e-9)] = [1.0] * index(0.04e-9)
+        end = starts[late_windows + window] + index(28e-9)
+        table[f"xcol.xpix{pixel}.mem"][photon:end] = [early_level(offset)] * (end - photon)
     time = table["time"]
     probed, table["vmmem#branch"] = probe(time, memory_f, 5e-6)
     table["xcol.xpix5.mem"] = [value if moment > window_end_check.PROBE_AFTER_S else old
@@ -84,6 +106,42 @@ def test_known_answer():
     assert result["hit_1ns_after_margin_mv"] == pytest.approx(585, abs=1)
     assert result["hit_1ns_before_lost"] == 0
     assert result["hit_1ns_after_stored"] == 0
+
+
+def test_capture_start_end_and_width():
+    table = bench()
+    early = window_end_check.early_hits(table, VDD)
+    assert len(early) == 8
+    assert early[0][0] == pytest.approx(4.6e-9, abs=STEP / 2)
+    fall = window_end_check.trig_to_fall(table, VDD)
+    assert fall == pytest.approx(16e-9, abs=STEP)
+    result = window_end_check.figures(window_end_check.hits(table, VDD), VDD, 0.7 * VDD, MEMORY_F,
+                                      BITLINE_F, early=early, fall_s=fall)
+    assert result["capture_start_ns"] == pytest.approx(4.899, abs=0.02)
+    assert result["capture_end_ns"] == pytest.approx(15.8025, abs=0.02)
+    assert result["capture_width_ns"] == pytest.approx(10.904, abs=0.03)
+
+
+def test_capture_start_takes_the_first_crossing_in_either_order():
+    # a later photon that was lost must not move the start, and a start that comes later moves it
+    def lost_late(offset):
+        return VDD if abs(offset - 5.2e-9) < 1e-12 else stored_early(offset)
+    result = window_end_check.capture_start(window_end_check.early_hits(bench(early_level=lost_late), VDD), 0.615)
+    assert result == pytest.approx(4.899e-9, abs=0.02e-9)
+    def later(offset):
+        return stored_early(offset - 0.2e-9)
+    result = window_end_check.capture_start(window_end_check.early_hits(bench(early_level=later), VDD), 0.615)
+    assert result == pytest.approx(5.099e-9, abs=0.02e-9)
+
+
+def test_early_sweep_that_never_stores_fails():
+    table = bench(early_level=lambda offset: VDD)
+    with pytest.raises(WaveformError):
+        window_end_check.figures(window_end_check.hits(table, VDD), VDD, 0.7 * VDD, MEMORY_F, BITLINE_F,
+                                 early=window_end_check.early_hits(table, VDD),
+                                 fall_s=window_end_check.trig_to_fall(table, VDD))
+    with pytest.raises(WaveformError):
+        window_end_check.early_hits(bench(early_offsets=[]), VDD)
 
 
 def test_probes_give_both_capacitances():
