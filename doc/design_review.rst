@@ -204,8 +204,9 @@ edge, and the first window after a wake-up. The cases below each changed a circu
        trim runs under a second draw stopped, and a photon during the arming pulse crawled.
      - serious
      - A smooth SPAD model: a 5 mV knee, a photon that sets the latch only above 0.5 V of excess bias,
-       and a hold term gated by the latch's own state. The logic's inputs are taken through kit
-       buffers, so the bridges never sample a column node in its own slow edge.
+       and a hold term gated by the latch's own state. Its state has a 20 ps time constant, as an
+       avalanche builds up over tens of ps; with 5 ps it regenerated in under a picosecond, and with
+       the charge tolerance of R3.11 runs stopped as a photon set it.
      - spad_check rows; patterns at every corner with 8 samples
    * - R3.2
      - Under a second mismatch draw at ss_cold the searched edge fell to 4.844 ns, and ff_hot sat
@@ -216,7 +217,7 @@ edge, and the first window after a wake-up. The cases below each changed a circu
      - The delay line's floating starver sources are held at their bias between windows, the stages
        after the arming edge are off vbn, and vbn is decoupled. The sampler is an arbiter fed by ref
        through a copy of the replica's readout, lighter by 16 fF so the search lands about half an
-       LSB earlier.
+       LSB earlier. The edge figures come from decks with the charge tolerance of R3.11.
      - gate_delay_margin rows at the five corners, at ss 105 C and ff -40 C and under mismatch at
        ss_cold and ff_hot; gate_delay_resolution; make margin-mismatch with a second draw
    * - R3.3
@@ -240,16 +241,17 @@ edge, and the first window after a wake-up. The cases below each changed a circu
      - A hit in the last nanosecond before gate falls leaves the memory partly discharged, so its read
        depends on the sense amplifier's offset.
      - moderate
-     - None in the circuit: the window is long enough that capture still spans 10 ns. The end of
-       capture and its blur are measured and given in the datasheet, and a photon after gate falls is
-       never stored.
+     - The memory's gate and det devices are twice as wide (0.6u and 1.2u), so a hit empties the
+       memory in about half the time and capture ends 0.7 to 1.1 ns before gate falls. The capture's
+       start, end, width and blur are measured and given in the datasheet, and a photon after gate
+       falls is never stored.
      - window_end bench at every corner (row window_end_after)
    * - R3.6
      - The first window after a wake-up at ff_hot was out of band while busy had already fallen.
      - serious
      - The same memory of the delay line as R3.2, fixed there for ff_hot. At ss_cold the first
-       window after power-down still arms early, because the iref pin, left high in power-down,
-       pulls the DAC reference below its level when the path closes (open).
+       window after power-down then armed 215 ps early; with the charge tolerance of R3.11 it arms
+       62 ps early, so most of that came from the simulator's time points.
      - wake_first_window at every corner
    * - R3.7
      - The strip benches loaded the bitline with 9 fF and took vcas from an ideal source, so dead time,
@@ -278,3 +280,12 @@ edge, and the first window after a wake-up. The cases below each changed a circu
      - The switch sits on the node and the long device under it, with short long devices and a MOS
        capacitor on each node, so neither node can be pulled above vdd.
      - pixel_node_peaks at every corner; dead_time rows
+   * - R3.11
+     - At ss_cold the search landed at 4.855 ns and at ss, 105 C at 4.791 ns, and one code's window
+       moved by up to 61 ps from one trigger to the next. ngspice's charge tolerance (1e-14 C) is
+       more than any node of the column holds, so its truncation check cut no step and the step
+       crossed each ramp inverter's switching in 0.3 to 0.5 ns.
+     - serious
+     - A charge tolerance of 1e-15 C in every deck and 1e-16 C in the decks whose figures are edges;
+       the same window then repeats within 15 ps and ss_cold lands inside the margin.
+     - gate_delay_resolution, against half the step and a tenth of the tolerance

@@ -82,7 +82,7 @@ Each note gives the symptom, the cause, the fix and the run that shows it.
 
 **Sampler decision lag.** The sampler bench first put the decision 69 ps after the clock at tt and 153 ps at ss_cold, against 35 ps. The crossing follows the slow replica edge over 27 fF. With the matched buffers of the search-stall note above, the crossing run still found 39 ps at ss, 1.08 V, -40 C with bcs. A 6 fF clock load moves every corner earlier, and the bench now measures -30.0 ps (ff_hot_wcs) to 12.2 ps (ss_cold_bcs) over the corners and crossings (schematic).
 
-**LSB of about 85 ps at the fast corners (open).** One LSB moves pixel 7 by 84 ps at ff, 1.32 V, 3.6 V, -40 C and 85 ps at ff_hot, against 50 ps in the edge budget, which puts the budget's sum at 175 ps against the 150 ps of the specification (gate_gen bench at the searched code and the next, schematic). A stage's delay goes as 1/I and the DAC is linear, so at the fast corners' codes 5 to 8 one unit is a large step, and a 6-bit linear DAC cannot span 3.3 and keep 50 ps there. Moving the search's threshold earlier (replica junction stand-in 20 to 24 fF, sampler clock load 13.5 to 6 fF) ends the searches at 4.91 ns (ss_cold) to 5.14 ns (ff_hot), which leaves ff_hot 11 ps inside its limit (trim bench, schematic). A trim of the ramp's MIM in place of its current would give even steps of about 40 ps by our estimate.
+**LSB of about 85 ps at the fast corners (open).** One LSB moves pixel 7 by 84 ps at ff, 1.32 V, 3.6 V, -40 C and 85 ps at ff_hot, against 50 ps in the edge budget, which puts the budget's sum at 175 ps against the 150 ps of the specification (gate_gen bench at the searched code and the next, schematic). A stage's delay goes as 1/I and the DAC is linear, so at the fast corners' codes 5 to 8 one unit is a large step, and a 6-bit linear DAC cannot span 3.3 and keep 50 ps there. Moving the search's threshold earlier (replica junction stand-in 20 to 24 fF, sampler clock load 13.5 to 6 fF) ends the searches at 4.91 ns (ss_cold) to 5.14 ns (ff_hot), which leaves ff_hot 11 ps inside its limit (trim bench, schematic). A trim of the ramp's MIM in place of its current would give even steps of about 40 ps by our estimate. With the charge tolerance of the note 'Edges moved with the placement of time points' the searches land at 4.922 (ss_cold) to 5.092 ns (ff, -40 C), but ff_hot sample 1 of the mismatch row lands at 5.109 ns against the 5.10 ns of gate_delay_margin_mismatch (clean-clone run at 1685de0), one LSB being 87 ps there (model_gate). The attempts on the landing, in order: the replica's junction stand-in and the sampler's clock load moved the threshold earlier; the arbiter's ref path took 35 fF in place of 51 fF, half an LSB earlier; the charge tolerance moved ss_cold into the margin and left ff_hot where it was. Moving the threshold further would take ss_cold, which lands 4.922 to 4.961 ns, out of the margin, so the row stays open until the LSB is even.
 
 **First window after an idle stretch late.** At ff_hot and code 8 the first window after 100 ns or more without one armed pixel 7 89 ps later than the windows 50 ns apart after it (memory bench, gate generator with eight loaded pixels, schematic, 2026-12-21), so the first window of each exposure and each search trial sat apart, and the trim bench's first window read 5.139 ns. The arming starvers' sources floated between windows and crept up through the starver, and the 15-unit starvers of the window end and the latch clear kicked vbn by 65 mV at every window's end, 2.4 mV of it still there 30 ns later. The arming taps' sources are now held at vbn between windows, those two stages are starved from the iref pin with one unit each, and vbn carries 0.6 pF. The same bench then read 11 ps at ff_hot. At ss_cold (code 30) it read 29 ps, because o1 also switched the arm pulse end's and the window end's stages, whose floating sources loaded it by the time since the last window; with o1 driving the arming path alone it reads 20 ps, 11 ps after 300 ns of idle (open). Holding those two sources at the iref pin gave 12 ps but lost the trim bench's operating point at ss_cold. In the column the first window after 200 ns of idle at ss_cold then armed 30 to 90 ps apart from the next; with the charge tolerance of the note 'Edges moved with the placement of time points' the two sit 10 to 13 ps apart (trim bench, ss_cold, codes 34 to 36, 1e-16 C, 2026-12-21), so the larger figure came from the time points.
 
@@ -119,7 +119,7 @@ Each note gives the symptom, the cause, the fix and the run that shows it.
 
 That window is not explained, so the RTL keeps 100 ps and fs_hot sample 2 stays in signoff/pending. The lag moves the bitline margin by under 1 mV at tt.
 
-**Column run over its CPU budget (open).** A column run took about 6 minutes at tt with a 0.1 ns largest step, against 90 s. Nearly all the time goes into the kit's MOS models, and the iterations into events (about 250 a trig and ref pair, 130 a photon). The attempts, in order:
+**Column run over its CPU budget (closed).** A column run took about 6 minutes at tt with a 0.1 ns largest step, against 90 s. Nearly all the time goes into the kit's MOS models, and the iterations into events (about 250 a trig and ref pair, 130 a photon). The attempts, in order:
 - A 2 ns step, KLU and clk as a digital event stream brought it to about 2.5 minutes.
 - At the 0.5 ns step that the mismatch stops need it took 18,500 iterations, and a 2 ns step saved only 15% of them.
 - The trapezoidal method saved 16% more but changed one trim decision at sf_cold (code 28 in place of 16).
@@ -128,7 +128,7 @@ That window is not explained, so the RTL keeps 100 ps and fs_hot sample 2 stays 
 - A 1 ns step stopped 3 of 21 corner and mismatch runs (ff_hot, ss_cold sample 8, sf_cold sample 3).
 - A tighter chgtol made a column run 58% longer.
 
-At 0.5 ns, with the present pixel and gate generator, a run takes about 15,000 iterations, 101 s alone on one core at tt.
+At 0.5 ns, with the present pixel and gate generator, a run took about 15,000 iterations, 101 s alone on one core at tt, and 150 s on the same deck later that day. On the machine of the later runs the same deck took 51 s at tt, 76 s with the charge tolerance of the note 'Edges moved with the placement of time points' (two runs side by side), and 75 to 80 s with the 20 ps SPAD state (four side by side, tt, fs_hot, ss_cold and ff_hot samples, 2026-12-21), inside the 90 s.
 
 **Trim and wake edges off with a 1 ns step.** With a 1 ns step the wake bench at sf_cold put one window 0.12 ns early, so the wake-up time jumped from 647 to 847 ns. Trim runs stopped at ff, 1.32 V, 3.6 V, -40 C, at tt with trig 7.5 ns off the clock and in five of eight tt mismatch samples, and at one code moved pixel 7 by up to 86 ps (ff_hot, code 8). The ramps' inverters sit on nodes of a few fF, so the largest step sets each stage's error. At 0.5 ns those trim runs go through and the windows came within 40 ps of a 0.25 ns run; the note below finds that the step was not what set the error.
 
@@ -144,7 +144,7 @@ At 0.5 ns, with the present pixel and gate generator, a run takes about 15,000 i
 - Running the power-switch rows ahead of the retention margin's runs took another minute off.
 - A reltol of 2e-3 in the logic deck saved only 10% and moved the logic's charges by 6%, so it was not kept.
 
-The next lever is the 480 ns wake-up hold-off at the start of every co-simulated deck, which needs the wake bench to show the bias settled sooner at every corner.
+The next lever is the 480 ns wake-up hold-off at the start of every co-simulated deck, which needs the wake bench to show the bias settled sooner at every corner. With the charge tolerance of the note 'Edges moved with the placement of time points' the run took 42 m 22 s at 1685de0 (2026-12-21), as trim, wake and column runs take 1.5 to 2.3 times as long.
 
 **End of capture ahead of gate falling.** The window_end bench steps a hit through the last 3 ns before gate falls. The last hit that still reads as a hit comes 695 ps (ff_hot) to 1587 ps (ss_cold) before gate falls, with a blur of 138 to 403 ps, because the gate and det stack empties 72 fF in 1.6 to 2 ns at the cold corners (window_end, schematic with the extracted strip, 2026-12-21). The window is 10.4 to 12.3 ns long, so capture still spans 10 ns. Then, with the charge tolerance of the note 'Edges moved with the placement of time points', the trim bench at sf_cold read its hit 14.0 ns after trig on drawn pixel 3 as empty (220 mV on the wrong side), 1.9 ns before gate fell (trim, sf_cold, code 14, 2026-12-21). The stack is now twice as wide (0.6u gate, 1.2u det device, drawn and schematic): the last stored hit comes 1135 ps (ss_cold) and 932 ps (sf_cold) before gate falls with a blur of 188 and 156 ps, the same trim run reads every bit with 341 mV of margin, and a stored hit rises 81 mV in the retention bench against 76 mV, with 353 mV of margin (window_end, trim and retention, schematic with the extracted strip, 2026-12-21).
 
@@ -152,7 +152,7 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 
 **Bench SPAD resting on its own knee.** The bench SPAD took its current as max(v - 12, 0) / 1k and set its latch on v(cath, anode) > 12 V, and an unarmed pixel clamps its cathode at 0 V, which is exactly 12 V across the junction. ngspice cut its step to nothing there (the patterns run at fs_hot sample 2 at 665.8 ns), and an avalanche held up by the arming device crawled through the hard 100 uA hold level (early_hit deck, fs, 1.08 V, -40 C: no progress past 35.78 ns in 10 minutes). The model is now smooth: a 5 mV knee, a photon that sets the latch only above 0.5 V of excess bias, and a hold term gated by the state's own sigmoid, so the off state cannot fire by itself. The first smooth version overflowed in the operating point (fs_hot samples 1, 3 and 5), so the excess bias is bounded at 100 V. The spad_check bench held its known answers (fires, quenches in 117 ps at 94.6 uA, recovers in 9.95 ns, ignores a photon when unarmed; 136 ps, 92.5 uA and 9.98 ns at tt with the 20 ps state of the note 'Column runs stopped as a photon set the bench SPAD'), fs_hot sample 2 reads both patterns with 415.9 mV of margin, and a column with every hit inside the arming pulse runs in 89 to 94 s at ff_hot and sf_cold (column and column_arm_photons, schematic with the extracted strip, 2026-12-21).
 
-**Stops as a window closes (open).** With the smooth SPAD, trim runs still stopped 17.8 to 18.6 ns after a search trigger (ff_hot, seed 4242: sample 5 at 1768.50 ns and phase 2.5 at 1768.21 ns, 'cause unrecorded'), and one column run stopped 0.8 ns after sae rose in a read (fs_hot sample 6 at 1197.74 ns). Each stop repeats from its own folder, on the first step into the window latch's flip while win falls into the co-simulated logic, or while the sense amplifier's latch drives hit into it. Tying the logic's win input to 0 V, or a bridge on win that fed nothing, carried the trim run through; the logic's outputs did not change in that stretch. A kit buffer on every logic input moved the stop to other samples and was reverted; squaring the latch-clear ramp with two inverters (kept, see below) did the same. With the charge tolerance of the note 'Edges moved with the placement of time points', the power bench's column deck, then the one co-simulated deck at a 1 ns step, stopped at tt at 718.77 ns, 18.8 ns after a trigger, on the step into the window latch's flip: clr had fallen to 1.11 V and qb had not moved (power, tt, schematic with the extracted strip, rerun alone, 2026-12-21). The same deck at 1e-16 C, or at the 0.5 ns step of every other co-simulated deck, runs through, and it now steps 0.5 ns. The cause inside the co-simulation is still not found.
+**Stops as a window closes (open).** With the smooth SPAD, trim runs still stopped 17.8 to 18.6 ns after a search trigger (ff_hot, seed 4242: sample 5 at 1768.50 ns and phase 2.5 at 1768.21 ns, 'cause unrecorded'), and one column run stopped 0.8 ns after sae rose in a read (fs_hot sample 6 at 1197.74 ns). Each stop repeats from its own folder, on the first step into the window latch's flip while win falls into the co-simulated logic, or while the sense amplifier's latch drives hit into it. Tying the logic's win input to 0 V, or a bridge on win that fed nothing, carried the trim run through; the logic's outputs did not change in that stretch. A kit buffer on every logic input moved the stop to other samples and was reverted; squaring the latch-clear ramp with two inverters (kept, see below) did the same. With the charge tolerance of the note 'Edges moved with the placement of time points', the power bench's column deck, then the one co-simulated deck at a 1 ns step, stopped at tt at 718.77 ns, 18.8 ns after a trigger, on the step into the window latch's flip: clr had fallen to 1.11 V and qb had not moved (power, tt, schematic with the extracted strip, rerun alone, 2026-12-21). The same deck at 1e-16 C, or at the 0.5 ns step of every other co-simulated deck, runs through, and it now steps 0.5 ns. The cause inside the co-simulation is still not found. With the 20 ps SPAD state every column, trim and power run of the clean-clone run at 1685de0 went through, but the wake deck at ff_hot stopped at 1018.59 ns, 18.6 ns after a trigger, on the same step: clr at 1.23 V, qb at -0.001 V, win still high, no output of the logic due (wake, ff_hot, schematic with the extracted strip, 2026-12-21). Rerun from its folder it stops at the same time point; with hysteresis of 0.4 to 0.6 vdd on the logic's input bridges it stops there too; with the logic's win input tied to 0 V it runs through. So the stop needs win's edge to enter the co-simulation on that step, and the logic does nothing with win there but register it on its gated clock.
 
 **Column runs stopped as a photon set the bench SPAD.** With the charge tolerance of the note 'Edges moved with the placement of time points', 6 of 40 patterns runs stopped with 'timestep too small' (clean-clone run at be6a3d5, 2026-12-21): tt sample 4 at 1009.72 ns, 0.03 ns into pixel 5's photon, with the SPAD's state at 0.0004, fs_hot samples 2 and 3 at photons too, ss_cold sample 5 and ff_hot sample 6 as the window closed, and sf_cold sample 5 in its operating point. The SPAD's latch state had a 5 ps time constant behind a sigmoid of gain 10, so it regenerated in about 0.6 ps, far faster than an avalanche builds up. With a 20 ps state (and the hold threshold at 0.12 V, so the avalanche still ends near 93 uA at tt, spad_check) those five transient runs read both patterns with 341 to 419 mV of margin (reruns of the same decks, 2026-12-21), and sf_cold sample 5 found its operating point in a fresh run.
 
