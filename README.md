@@ -3,7 +3,7 @@
 kiln-gate is a hard macro in IHP SG13G2: one time-gated SPAD column of eight pixels, each with a
 one-bit dynamic memory, for a gated-ranging chip that fires the column at up to 20 MHz, reads it
 once a frame and powers it down between bursts. Every pixel arms its SPAD only inside a window that
-opens 5.0 ns after the trigger at the farthest pixel and stays open for 10 to 12 ns. A detection
+opens 5.0 ns after the trigger at the farthest pixel and stays open for 10.7 to 12.6 ns. A detection
 inside the window discharges a 72 fF MIM storage node, and a precharged bitline carries the stored
 bit to a latch sense amplifier. The window comes from a current-starved delay line whose 6-bit
 current trim is set by a binary search against a reference edge, so the window edge lands within
@@ -45,12 +45,12 @@ and a 1 kOhm series resistance, fired by photon events and quenched when its cur
 | Control logic | rtl/kiln_control.sv, rtl/kiln_always_on.sv, rtl/kiln_switched.sv | always-on part on vdd (code and cal_err, pd and reset synchroniser, header control, isolation of every switched output) and switched part on vdd_sw (exposure and frame sequencing, read sequencer, trim search with a toggle handshake and time-out, wake-up hold-off, kit clock gate) |
 
 One gate cycle at the farthest pixel (tt): off_h lets the clamp go about 0.5 ns before arming, arm_hb
-pulses low for about 1.1 ns and vq rises, and pixel 7's cathode crosses half of vddh 5.04 ns after the
-trigger. gate rises about 0.2 ns later and stays open 10.9 ns. off_h returns about 0.8 ns after gate
+pulses low for about 1.1 ns and vq rises, and pixel 7's cathode crosses half of vddh 5.02 ns after the
+trigger. gate rises about 0.35 ns later and stays open 11.5 ns. off_h returns about 0.8 ns after gate
 falls and vq 0.3 ns after that. gate opens only once the end of the arming pulse has been sent, after
 the arm driver was seen to turn on, and with vq up, so it always follows arming. No photon outside
 the window can be stored, because the SPAD has no excess bias until it is armed. The sub-ns intervals
-are from the gate_gen bench at code 32, the 5.04 ns and 10.9 ns from the trim bench at code 16, both at
+are from the gate_gen bench at code 32, the 5.02 ns and 11.5 ns from the trim bench at code 13 (clean-clone run at 6197aa7), both at
 tt on the schematic.
 
 The trim loop is closed through a replica front end at the far end of the column. The sampler is an
@@ -93,44 +93,52 @@ host starts exposure again with frame.
 ## Results
 
 doc/datasheet.md holds every row of the specification with its limit, worst figure, corner and
-source, the gate error before and after trim at each corner, the model, the logic's flow, the
-window edge's jitter estimate, the sense amplifier's offset and the plots. Its figures come from
-one clean-clone run of `make test` (empty HOME) at commit c7ec015 on 2026-12-21, in which the
-column's configuration ends SIGNOFF OPEN and the strip's SIGNOFF PASS. In short, from that run:
+source, the gate error before and after trim at each corner, the end of capture, the model, the
+logic's flow, the window edge's jitter estimate, the sense amplifier's offset and the plots. Its
+figures come from one clean-clone run of `make test` (empty HOME) at commit 6197aa7 on 2026-12-21,
+in which the column's configuration ends SIGNOFF OPEN, with the five items that signoff/pending
+lists, and the strip's configuration SIGNOFF PASS. The run before it, at 1685de0, gave the same
+figures with the same pending items not yet listed. In short, from that run:
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| gate_delay: trig to pixel 7 armed, searched code, every corner | 4.85 to 5.15 ns | 4.910 (ss_cold) to 5.139 ns (ff_hot) | schematic |
-| patterns: two patterns under mismatch, every corner | 0 bits | 0 in 39 of 40 runs; fs_hot sample 2 not measured ('timestep too small') | schematic |
-| dead_time | at most 15 ns | 5.52 ns (ss_cold) | extracted strip |
+| gate_delay: trig to pixel 7 armed, searched code, every corner | 4.85 to 5.15 ns | 4.922 (ss_cold) to 5.032 ns (fs_hot) | schematic |
+| gate_delay_margin: the same, and at ss 105 C and ff -40 C | 4.90 to 5.10 ns | 4.922 to 5.092 ns | schematic |
+| gate_delay_margin_mismatch: 4 samples at ss_cold and ff_hot | 4.90 to 5.10 ns | 4.936 to 5.109 ns, missed at ff_hot sample 1 | schematic |
+| patterns: two patterns under mismatch, every corner | 0 bits | 0 in 40 of 40 runs | schematic |
+| window_edges: hits at the window's edges read through dout | 0 bits | 0, with 336 mV of margin or more | schematic |
+| trigger_admission: a window against en turning | at most 10 ps | 6.28 ps (fs_hot) | schematic |
+| dead_time | at most 15 ns | 5.36 ns (ss_cold), 6.56 ns at ss, 1.08 V, 105 C | extracted strip |
 | retention at ff_hot | 0 bits | 0 | extracted strip |
-| wake_up | at most 1000 ns | 697.1 ns (ff_hot) | schematic |
-| power_down at ff_hot | at most 2 uA | 1.256 uA | schematic |
-| active_power at tt | at most 200 uW | 195.8 uW | schematic |
-| rate_recovery | at most 3% | 0.94% (ff_hot) | model |
-| model_agreement | at most 3% | 0.72% (sf_cold) | model against schematic |
+| wake_up | at most 1000 ns | 647.10 ns (fs_hot); ff_hot not measured | schematic |
+| power_down at ff_hot | at most 2 uA | 1.477 uA | schematic |
+| active_power at tt | at most 200 uW | 193.9 uW | schematic |
+| active_power_full_gating at tt | at most 200 uW | 208.3 uW, missed | schematic |
+| rate_recovery | at most 3% | 0.93% (ff_hot) | model |
+| model_agreement | at most 3% | 1.16% (sf_cold) | model against schematic |
 | logic_routed, setup and hold slack at slow and fast | 0, at least 0 ns | 0; 0.324 ns setup, 0.123 ns hold | routed logic |
 
 "Schematic" means the schematic blocks with the extracted strip (pixels 0 to 3 and the sense
-amplifier, Magic, capacitance only) wherever a bench holds the column. The one row not measured
-everywhere (patterns at fs_hot sample 2) and the figures that miss a budget of the plan (a column
-run's CPU time, the trim's LSB at the fast corners, the edge jitter's noise term) are listed in
-signoff/pending, each with its attempts in doc/failures.md. All four planted faults are caught.
+amplifier, Magic, capacitance only) wherever a bench holds the column. The items open in that run
+are in signoff/pending, each with its attempts in doc/failures.md: the wake deck at ff_hot stops
+as a window closes (so wake_up and wake_first_window are not measured there), ff_hot sample 1 of
+the margin row lands 9 ps late because one LSB is 87 ps there, full gating draws 208.3 uW, and the
+kit's inverters at vdd_sw's droop need a 12.3% derate against the flow's 5%. All four planted
+faults are caught.
 
 The column, trim, wake and power benches co-simulate the RTL in Icarus through d_cosim, at a 1 ns
-precision with the outputs 100 ps after their inputs, and their decks step at most 0.5 ns (1 ns in
-the power bench's column deck), which puts the window edges within about 40 ps of those at 0.25 ns.
+precision with the outputs 100 ps after their inputs, and their decks step at most 0.5 ns. Every
+deck runs with a charge tolerance of 1e-15 C and the trim, wake and admission decks with 1e-16 C,
+because ngspice's own 1e-14 C is more charge than any node of the column holds; the gate_step
+bench holds the edge at those settings within 0.71 ps of a run at half the step and a tenth of the
+tolerance (tt).
 
-The whole `make test` from a clean clone with an empty HOME took 30 m 54 s on 8 cores in that run
-(234 core-minutes), 54 s over the 30 minutes that CI aims at, which signoff/pending lists. A run at
-the commit before it took 32 m 44 s, because the DAC fault was then judged at all five corners.
-The power bench sets the end: signoff starts it only once every column, trim, wake, gate-line,
-dead-time, power-down and retention run has started, 20.6 minutes in, and it then takes 9.8
-minutes. In the run at c7ec015 a column run took 127 s on average and 142 s at most, a trim run at
-most 243 s, a wake run at most 369 s, a model_gate or model_rate run at most 45 s and the logic flow
-253 s, all with the machine loaded. Alone on one core a column run at tt took 101 s earlier on
-2026-12-21 and 150 s on the same deck later that day, so the machine's speed moved by half between
-runs; the column's own budget of 90 s is missed either way and is listed too.
+The whole `make test` from a clean clone with an empty HOME took 42 m 22 s on 8 cores at 1685de0
+(47 m 25 s at 6197aa7, with other runs on the machine for part of it), over the 30 minutes that
+CI aims at, which signoff/pending lists: the tolerance that the edge
+figures need made the trim, wake and column runs 1.5 to 2.3 times longer. A column run takes 75 to
+80 s on one core (tt and three mismatch samples at other corners, four side by side, 2026-12-21),
+inside its 90 s.
 
 ## Running it
 
@@ -154,5 +162,7 @@ specification's ranges (doc/crossings.md). `make logic-flow` takes both logic pa
 OpenROAD flow alone. The datasheet's figures outside the sign-off come from `make jitter` (the window
 edge's jitter estimate at every corner), `make offset` (the sense amplifier's offset under mismatch)
 and `make plots`, which redraws the datasheet's plots from the last `signoff run` in
-build/signoff/kiln_gate and installs matplotlib for that alone in build/plotenv.
+build/signoff/kiln_gate and installs matplotlib for that alone in build/plotenv. `make
+margin-mismatch` runs the trim search with all eight mismatch samples at ss_cold and ff_hot, on the
+configuration's draw and on a second one (seed 4242), where the sign-off runs four.
 `signoff sim signoff/kiln_gate.toml BENCH --corner tt` runs one bench while designing.

@@ -3,7 +3,7 @@
 kiln-gate is a hard macro in IHP SG13G2: one time-gated SPAD column of eight pixels, each with a
 one-bit dynamic memory, for a gated-ranging chip that fires the column at up to 20 MHz, reads it once
 a frame and powers it down between bursts. Each pixel arms its SPAD only inside a window that opens
-5.0 ns after the trigger at the farthest pixel and stays open for about 11 ns. A detection inside the
+5.0 ns after the trigger at the farthest pixel and stays open for 10.7 to 12.6 ns. A detection inside the
 window discharges a 72 fF MIM storage node, and a precharged bitline carries the stored bit to a
 latch sense amplifier. The window comes from a current-starved delay line with a 6-bit current trim,
 and a binary search against a reference edge sets the trim through a replica front end at the far
@@ -79,37 +79,59 @@ frame.
 ## Performance
 
 Every figure in this section comes from one clean-clone run of `make test` (the CI's test command,
-empty HOME) at commit c7ec015 on 2026-12-21, measured by the benches through `signoff run`. Wherever
-a bench holds the column or the strip, pixels 0 to 3 and the sense amplifier are the extracted strip
-(Magic, capacitance only) and every other block is its schematic with junction areas and estimated
-wire loads; "schematic" below means exactly that. "Model" means the Python model on block
-simulations at the corner, and "routed" the logic's layout from the kit's OpenROAD flow with its
-extracted parasitics. The worst value over the corners and samples of each row is given, with where
-it occurred.
+empty HOME) at commit 6197aa7 on 2026-12-21, measured by the benches through `signoff run`, unless
+its line names another run. Wherever a bench holds the column or the strip, pixels 0 to 3 and the
+sense amplifier are the extracted strip (Magic, capacitance only) and every other block is its
+schematic with junction areas and estimated wire loads; "schematic" below means exactly that.
+"Model" means the Python model on block simulations at the corner, and "routed" the logic's layout
+from the kit's OpenROAD flow with its extracted parasitics. The worst value over the corners and
+samples of each row is given, with where it occurred. In that run the column's configuration ends
+SIGNOFF OPEN on the five items that signoff/pending lists (the wake deck's stop at ff_hot, which
+leaves wake_up and wake_first_window unmeasured there, the margin under mismatch at ff_hot, full
+gating and the droop derate), and the strip's SIGNOFF PASS.
+
+**Accuracy.** Every deck runs with a charge tolerance of 1e-15 C (ngspice's own 1e-14 C is more
+charge than any node of the column holds, and with it one window moved by up to 100 ps with the
+placement of its time points), and the trim, wake and admission decks with 1e-16 C. The gate_step
+bench holds an arming edge at those settings against half the step and a tenth of the tolerance:
+0.71 ps at tt. The power bench at a tenth of its tolerance moved its figures by 0.2 uW.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Two eight-row patterns captured and read, typical | 0 bits | 0 | tt | schematic |
 | The same at every corner | 0 bits | 0 | all five corners | schematic |
-| The same under mismatch, 8 samples a corner | 0 bits | 0 in 39 of 40 runs; fs_hot sample 2 stops with 'timestep too small' and is not measured | every corner | schematic |
-| Gate opening delay at pixel 7, searched code | 4.85 to 5.15 ns | 4.910 to 5.139 ns | ss_cold, ff_hot | schematic |
-| The same under mismatch | 4.85 to 5.15 ns | 4.982 to 5.066 ns | tt, 8 samples | schematic |
-| The same with trig 2.5, 5.0 and 7.5 ns off the clock | 4.85 to 5.15 ns | 5.008 to 5.042 ns | tt | schematic |
-| The same at ss, 1.08 V, 3.0 V, 105 C | 4.85 to 5.15 ns | 4.958 ns | ss_cold at 105 C | schematic |
-| The same at ff, 1.32 V, 3.6 V, -40 C | 4.85 to 5.15 ns | 5.047 ns | ff_hot at -40 C | schematic |
+| The same under mismatch, 8 samples a corner | 0 bits | 0 in 40 of 40 runs | every corner | schematic |
+| Gate opening delay at pixel 7, searched code | 4.85 to 5.15 ns | 4.922 to 5.032 ns | ss_cold, fs_hot | schematic |
+| The same under mismatch | 4.85 to 5.15 ns | 5.007 to 5.044 ns | tt, 8 samples | schematic |
+| The same with trig 2.5, 5.0 and 7.5 ns off the clock | 4.85 to 5.15 ns | 5.024 ns at each | tt | schematic |
+| The same at ss, 1.08 V, 3.0 V, 105 C | 4.85 to 5.15 ns | 4.946 ns | ss_cold at 105 C | schematic |
+| The same at ff, 1.32 V, 3.6 V, -40 C | 4.85 to 5.15 ns | 5.092 ns | ff_hot at -40 C | schematic |
+| Margin: the searched edge at the five corners | 4.90 to 5.10 ns | 4.922 to 5.032 ns | ss_cold, fs_hot | schematic |
+| Margin at ss, 105 C and at ff, -40 C | 4.90 to 5.10 ns | 4.946 and 5.092 ns | | schematic |
+| Margin under mismatch, 4 samples at ss_cold and ff_hot | 4.90 to 5.10 ns | 4.936 to 5.109 ns, missed at ff_hot sample 1 (open) | ff_hot sample 1 | schematic |
+| Arming edge at the decks' step and tolerance against half and a tenth | at most 10 ps | 0.71 ps | tt | schematic |
 | Photons between arming and gate rising (5.2, 5.45, 5.6 ns) lost | 0 | 0 | every corner and both extra points | schematic |
-| Wake-up from power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 697.1 ns (647.0 to 647.2 ns elsewhere) | ff_hot | schematic |
-| Gate skew over the eight pixels, sigma (stretch) | at most 60 ps | 17.1 ps | tt sample 6 | schematic |
-| Dead time, avalanche to re-arm at 90% of vddh | at most 15 ns (stretch 10 ns) | 5.52 ns | ss_cold | extracted strip |
-| The same at ss, 1.08 V, 3.0 V, 105 C | at most 15 ns | 7.17 ns | ss_cold at 105 C | extracted strip |
+| Window edges read through dout (hits at 5.2 to 5.6 ns and 14.0 ns stored, 4.6 ns and after the window not) | 0 bits | 0, with 336 mV of margin or more | every corner, and fs, 1.08 V, -40 C | schematic |
+| A trigger against en turning: deviation of an admitted window | at most 10 ps | 6.28 ps | fs_hot | schematic |
+| Windows with no trig edge, and trig edges with en high that open none | 0 | 0 and 0 | every corner | schematic |
+| A photon 1 ns after gate falls stored | 0 | 0 | every corner | schematic |
+| Wake-up from power-down to a gate within 150 ps of 5.0 ns | at most 1000 ns | 646.98 to 647.10 ns; ff_hot not measured (open) | four corners | schematic |
+| First window after busy falls | -150 to +150 ps | -90 to +45 ps; ff_hot not measured (open) | ss_cold | schematic |
+| Gate skew over the eight pixels, sigma (stretch) | at most 60 ps | 17.6 ps | tt sample 4 | schematic |
+| Dead time, avalanche to re-arm at 90% of vddh | at most 15 ns (stretch 10 ns) | 5.36 ns | ss_cold | extracted strip |
+| The same at ss, 1.08 V, 3.0 V, 105 C | at most 15 ns | 6.56 ns | ss_cold at 105 C | extracted strip |
+| Hold-off and pulse-width nodes above vdd at a detection | at most 0.1 V | 0.023 V | fs_hot | schematic |
 | Retention: hit and empty read right after 10 us of 20 MHz gating | 0 bits | 0 | ff_hot | extracted strip |
-| Bitline margin against vref after those 10 us | at least 200 mV | 343 mV | ss_cold | extracted strip |
-| Power-down current, vdd and vddh | at most 2 uA | 1.256 uA (always-on logic 0.84 uA) | ff_hot | schematic |
-| Active power: 20 MHz gates, 1 Mcps a pixel, a read each microsecond | at most 200 uW | 195.8 uW (logic 35.6 uW) | tt | schematic |
+| Bitline margin against vref after those 10 us | at least 200 mV | 339 mV | ss_cold | extracted strip |
+| Power-down current, vdd and vddh | at most 2 uA | 1.477 uA (always-on logic 0.84 uA) | ff_hot | schematic |
+| Active power: 20 MHz gates, 1 Mcps a pixel, a read each microsecond (16 windows admitted) | at most 200 uW | 193.9 uW (logic 36.0 uW) | tt | schematic |
+| Full gating: 20 windows in the microsecond, no read | at most 200 uW | 208.3 uW, missed (open) | tt | schematic |
 | vdd_sw settled within the exit's reset count (margin) | at least 0 ns | 24.4 ns | ss_cold | schematic |
 | Code and cal_err bits changed by a power-down exit and entry | 0 | 0 | ss_cold, ff_hot | schematic |
-| Rate recovered from ln(1/P0), 0.01 to 2 detections a frame | at most 3% | 0.94% | ff_hot | model |
-| Model gate delay against the transistors, codes 0, 32 and 63 | at most 3% | 0.72% | sf_cold | model against schematic |
+| Kit inverters at vdd_sw's droop against the 5% derate | at most 5% | 12.3%, missed (open) | ss at -40 C | kit cells |
+| Rate recovered from ln(1/P0), 0.01 to 2 detections a frame | at most 3% | 0.93% | ff_hot | model |
+| Model gate delay against the transistors, codes 0, 32 and 63 | at most 3% | 1.16% | sf_cold | model against schematic |
+| Bench SPAD: fires, quenches, lets go near 100 uA, recovers, ignores a photon unarmed | known answers | 136 ps, 92.5 uA, 9.98 ns | tt | bench model |
 | Logic testbench failures | 0 | 0 | RTL | RTL |
 | Unknown outputs after reset | 0 | 0 | RTL | RTL |
 | Route violations of both logic parts | 0 | 0 | both parts | routed |
@@ -128,13 +150,15 @@ Other figures printed by the benches in the same run:
 
 | Figure | Value | Where | Bench, source |
 |---|---|---|---|
-| Worst bitline margin against vref in a read | 333 mV (378 mV at tt) | sf_cold sample 7 | column, schematic |
-| Stored hit's rise after 10 us of gating | 74 mV | ff_hot | retention, extracted strip |
-| Lead of arming over gate rising, worst pixel | 99 ps (fs_hot) to 442 ps (ss_cold) | | trim, schematic |
-| Column share of active power | 160.2 uW | tt | power, schematic |
-| Logic share of active power (always-on part) | 35.6 uW (4.8 uW) | tt | power, logic netlists |
+| Worst bitline margin against vref in a read | 339 mV (381 mV at tt) | ss_cold sample 1 | column, schematic |
+| Stored hit's rise after 10 us of gating | 81 mV | ff_hot | retention, extracted strip |
+| Lead of arming over gate rising, worst pixel | 239 ps (fs_hot) to 532 ps (ss_cold sample 3) | | trim, schematic |
+| Window width, gate high at the searched code | 10.68 ns (ff_hot sample 3) to 12.62 ns (fs_hot) | | trim, schematic |
+| Column share of active power | 157.9 uW | tt | power, schematic |
+| Logic share of active power (always-on part) | 36.0 uW (5.0 uW) | tt | power, logic netlists |
 | Always-on logic's share of power-down current | 0.84 uA | ff_hot | pd_current, logic netlist |
 | Margin of vdd_sw's settling within the reset count | 24.4 ns (ss_cold), 49.1 ns (ff_hot) | | power_switch, schematic |
+| vdd_sw's lowest point after a running clock edge, under vdd | 35 mV (ss_cold), 53 mV (ff_hot) | | power_switch, schematic |
 
 ## Gate edge before and after trim
 
@@ -146,23 +170,55 @@ named above.
 
 | Corner | Code 32 (ns) | Error before trim (ps) | Searched code | After trim (ns) | Error after trim (ps) | One LSB (ps) | Window width (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.294 | -706 | 16 | 5.042 | +42 | 56 | 10.89 |
-| ss_cold | 5.099 | +99 | 36 | 4.910 | -90 | 36 | 11.67 |
-| ff_hot | 3.824 | -1176 | 8 | 5.139 | +139 | 77 | 10.57 |
-| sf_cold | 4.356 | -644 | 17 | 4.944 | -56 | 53 | 10.24 |
-| fs_hot | 4.523 | -477 | 21 | 5.090 | +90 | 53 | 11.92 |
-| ss, 1.08 V, 3.0 V, 105 C | | | 46 | 4.958 | -42 | | |
-| ff, 1.32 V, 3.6 V, -40 C | | | 5 | 5.047 | +47 | | |
-| tt, 8 mismatch samples | | | 13 to 19 | 4.982 to 5.066 | -18 to +66 | | |
+| tt | 4.120 | -880 | 13 | 5.023 | +23 | 62.5 | 11.49 |
+| ss_cold | 4.914 | -86 | 33 | 4.922 | -78 | 37.6 | 12.60 |
+| ff_hot | 3.698 | -1302 | 8 | 5.006 | +6 | 86.6 | 10.90 |
+| sf_cold | 4.169 | -831 | 14 | 4.939 | -61 | 56.8 | 10.69 |
+| fs_hot | 4.371 | -629 | 19 | 5.032 | +32 | 59.7 | 12.62 |
+| ss, 1.08 V, 3.0 V, 105 C | | | 42 | 4.946 | -54 | | 12.08 |
+| ff, 1.32 V, 3.6 V, -40 C | | | 4 | 5.092 | +92 | | 10.68 |
+| fs, 1.08 V, 3.0 V, -40 C | | | 17 | 4.989 | -11 | | 11.41 |
+| tt, 8 mismatch samples | | | 12 to 14 | 5.007 to 5.044 | +7 to +44 | | 11.16 to 11.59 |
+| ss_cold, 4 mismatch samples | | | 30 to 34 | 4.936 to 4.961 | -64 to -39 | | 12.02 to 12.49 |
+| ff_hot, 4 mismatch samples | | | 6 to 8 | 5.017 to 5.109 | +17 to +109 | | 10.68 to 10.88 |
 
 The LSB is the model's, at the code its own search finds. The error after trim has four parts: the quantisation
 (the search keeps a bit while the edge is late, so it lands up to one LSB after its threshold), the
 sampler's decision offset, the replica's lag behind pixel 7, and the DAC's step error. The model_gate
 bench measures the last three on their blocks at every corner: the sampler's offset lies between
--28 and +2 ps, the replica's lag between -19 and +8 ps, and the step error at the searched code is
-below 0.01 LSB. One LSB reaches 77 ps at ff_hot, so that corner lands 139 ps late, 11 ps inside the
-limit; the trim's steps are uneven because the stage delay goes as the current to the power -0.6,
-and a trim of the ramp capacitor instead of its current would give even steps.
+-9 and +17 ps, the replica's lag between -19 and +7 ps, and the step error at the searched code is
+below 0.01 LSB. One LSB reaches 87 ps at ff_hot, so the landing there spans 5.006 to 5.109 ns over
+the nominal run and four mismatch samples, and sample 1 misses the 5.10 ns of the margin row by
+9 ps (signoff/pending); the trim's steps are uneven because the stage delay goes as the current to
+the power -0.56 to -0.66, and a trim of the ramp capacitor instead of its current would give even
+steps.
+
+## Window's start and end of capture
+
+The window_end bench holds the column at code 32 and steps photons on the schematic pixels 4 to 7:
+40 ps photons from 0.4 ns before pixel 7's cathode crosses half of vddh to 0.3 ns after it, and
+0.2 ns photons from 3.1 ns before gate falls to 1 ns after it, 100 ps apart near each edge. Each
+memory is read against the level that shares the column's own bitline (44 to 46 fF, probed in the
+same run) down to vref. The capture's start and end are the photon times at which the stored
+level crosses that read level, and its width is their difference; the blur is the span of photon
+times whose memory ends within 100 mV of that level. Figures from the run named under Performance, schematic with the extracted strip; the trim bench's window_edges rows read the same
+edges at the searched code through dout.
+
+| Corner | Start of capture after trig (ns) | End of capture after trig (ns) | Capture width (ns) | Last stored hit before gate falls (ps) | Blur (ps) | Trig to gate falling (ns) |
+|---|---|---|---|---|---|---|
+| tt | 4.10 | 15.37 | 11.27 | 706 | 104 | 16.01 |
+| ss_cold | 4.79 | 17.00 | 12.22 | 1143 | 186 | 18.08 |
+| ff_hot | 3.58 | 14.42 | 10.84 | 532 | 67 | 14.93 |
+| sf_cold | 4.14 | 14.43 | 10.29 | 945 | 157 | 15.32 |
+| fs_hot | 4.26 | 16.74 | 12.47 | 605 | 78 | 17.31 |
+
+The start is read on a 100 ps grid and interpolated between a full and an empty memory, so it
+holds to about 50 ps. At code 32 the edge is not at 5.0 ns; the width is the figure that carries
+over to the searched code, since both edges follow the same delay line. It is 10.3 to 12.5 ns
+against the specification's 10 ns window. A hit 1 ns before gate falls reads empty at ss_cold
+(150 mV on the wrong side), because the stack empties the memory in about 1.1 ns there; no row
+asks for it, and the trim bench's hit 1 ns before the nominal end (14.0 ns) is stored at every
+corner with 336 mV of margin or more.
 
 ## Sense amplifier
 
@@ -180,7 +236,7 @@ fixed-seed samples, `make offset`, 2026-12-21).
 | ss_cold | 15 of 30 | -1.9 | 10.3 | -21.3 to +17.5 |
 | ff_hot | not rerun with the 17.3 fF reference | | | |
 
-A positive offset means the latch reads a hit until the bitline is that far above vref. The ss_cold
+A positive offset means the latch reads a hit until the bitline is that far above vref. These runs predate the charge tolerance of the Accuracy paragraph above and the pixel's wider memory stack, and were not repeated. The ss_cold
 run was stopped after 15 samples for time, and ff_hot was not rerun after the reference changed, so
 the table is incomplete. The sigma at ss_cold is at the 10 mV of the read budget. With a hit near
 0.45 V and an empty bitline at vdd, the column bench keeps more than 300 mV on both sides of vref
@@ -211,7 +267,8 @@ the closed column between windows.
 | fs_hot | 3.11 | 4.10 | 9.2 | 0.14 | 9.2 |
 
 These are estimates on the schematic at code 32 (`make jitter`, 2026-12-21, after the delay line's
-arming MIM went to 4.9 fF and vbn was decoupled). Every corner is inside the 10 ps noise term of
+arming MIM went to 4.9 fF and vbn was decoupled). The noise comes from .noise at the operating point, which the charge
+tolerance does not touch; the ramp times and currents come from a transient run before it. Every corner is inside the 10 ps noise term of
 the edge budget. An earlier run on the first delay line and the StrongARM sampler read 9.5 to 11.7
 ps with the reset released in its operating point.
 
@@ -226,7 +283,7 @@ model holds the design's binary weighting and not the drawn weights. The delay f
 7's cathode at vddh/2 is a fixed part t_fixed (trig to the window latch, and the arming driver to
 the cathode) plus the arming stage t_8 (I / I(8))^-alpha. An ideal ramp would give alpha = 1. The
 starver's bias dips and the ramp is kicked above vdd when the stage fires, both more at high
-current, so alpha comes out at 0.55 to 0.64. t_8 comes from the generator alone at code 8, alpha
+current, so alpha comes out at 0.56 to 0.66. t_8 comes from the generator alone at code 8, alpha
 from it and the whole column at code 56, and t_fixed from internal nodes of that run, so none of
 the three codes the model is compared at (0, 32 and 63) enters its parameters. The search is
 modelled as six trials from the top bit against 5.0 ns plus the sampler's offset less the replica's
@@ -235,16 +292,17 @@ between 0 and one LSB.
 
 | Corner | Model / transistor, code 0 (ns) | Code 32 (ns) | Code 63 (ns) | gate_error_pct | I_fixed (uA) | I_unit (nA) | alpha | t_8 (ns) | t_fixed (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.290 / 6.317 | 4.291 / 4.294 | 3.528 / 3.522 | 0.43 | 3.690 | 136.5 | 0.568 | 4.815 | 0.712 |
-| ss_cold | 7.399 / 7.452 | 5.117 / 5.099 | 4.245 / 4.248 | 0.71 | 3.508 | 129.8 | 0.566 | 5.515 | 1.013 |
-| ff_hot | 5.911 / 5.902 | 3.820 / 3.824 | 3.056 / 3.052 | 0.15 | 3.829 | 141.8 | 0.637 | 4.521 | 0.578 |
-| sf_cold | 6.265 / 6.311 | 4.371 / 4.356 | 3.639 / 3.641 | 0.72 | 3.603 | 133.3 | 0.547 | 4.724 | 0.821 |
-| fs_hot | 6.805 / 6.779 | 4.506 / 4.523 | 3.651 / 3.642 | 0.39 | 3.757 | 139.1 | 0.610 | 5.178 | 0.740 |
+| tt | 6.063 / 6.111 | 4.128 / 4.120 | 3.401 / 3.403 | 0.79 | 3.690 | 136.5 | 0.593 | 4.473 | 0.846 |
+| ss_cold | 7.044 / 7.121 | 4.943 / 4.914 | 4.144 / 4.156 | 1.09 | 3.508 | 129.8 | 0.573 | 5.014 | 1.226 |
+| ff_hot | 5.749 / 5.759 | 3.704 / 3.698 | 2.966 / 2.968 | 0.18 | 3.854 | 141.4 | 0.664 | 4.277 | 0.675 |
+| sf_cold | 5.950 / 6.020 | 4.193 / 4.169 | 3.519 / 3.528 | 1.16 | 3.603 | 133.3 | 0.560 | 4.288 | 0.992 |
+| fs_hot | 6.611 / 6.605 | 4.364 / 4.371 | 3.540 / 3.539 | 0.15 | 3.770 | 138.9 | 0.636 | 4.882 | 0.858 |
 
-The model's own search lands within one code of the co-simulated search at every corner (16, 35,
-9, 16 and 21 against 16, 36, 8, 17 and 21). Its predicted error after trim differs from the trim
-bench's by up to about 60 ps, because its transistor deck holds eight bench-loaded pixels rather
-than the whole column; the trim bench's figure is the one the gate_delay row judges.
+The model's own search lands within three codes of the co-simulated search at every corner (12, 30,
+6, 12 and 17 against 13, 33, 8, 14 and 19). Its predicted error after trim differs from the trim
+bench's by up to about 115 ps (ff_hot, where one code is 87 ps), because its transistor deck holds
+eight bench-loaded pixels rather than the whole column and its search compares at its own
+threshold; the trim bench's figure is the one the gate_delay rows judge.
 
 **Storage droop** (kiln_model/droop.py). A node moves by dV = I t / C on its 72 fF, with I the
 average current into it over whole gate cycles from the extracted strip. A read leaves the bitline
@@ -255,7 +313,7 @@ margins stay above 320 mV at every corner.
 **Dead time** (kiln_model/dead_time.py). The SPAD is a non-paralysable counter inside each armed
 window, and every window starts armed. The dead time hides only photons after the first avalanche
 of a window, when the bit is already set, and at 4 to 6 ns it never reaches the next window, so
-ln(1/P0) needs no dead-time correction. A counting pixel would lose about 1.6% of its photons at
+ln(1/P0) needs no dead-time correction. A counting pixel would lose about 1.2 to 1.6% of its photons at
 one detection a frame.
 
 **Dark counts** (kiln_model/dark.py). The external SPAD's dark count rate is taken as 751 cps at
@@ -272,17 +330,17 @@ windows of the 20 MHz gates and a read, photons and dark counts arrive as Poisso
 window's armed time, every avalanche blinds the SPAD for the dead time, and droop may flip a bit
 at the read. The estimate is ln(1/P0) less the dark mean, pooled over the eight pixels. Its own
 statistical error is 0.36% of the rate at 0.01 detections a frame at 25 C and 0.64 to 0.67% at
-105 C. The correction uses the armed time simulated at code 32, and the searched code gives a
-window up to 4% longer (ff_hot), so on the chip the dark mean should come from a dark frame or
-from the armed time at the searched code.
+105 C. The correction uses the armed time simulated at code 32, while the searched code sets the window
+(10.7 to 12.6 ns of gate in the trim bench), so on the chip the dark mean should come from a dark
+frame or from the armed time at the searched code.
 
 | Corner | rate_error_pct (worst rate) | Error / sigma at 0.01 a frame (%) | Dark count rate (cps) | Dark mean a frame | Armed time (ns) | Dead time (ns) | Photons lost at 1 a frame, counting (%) | Hit rise / empty fall (mV/us) | Hit / empty margin at the read (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.52 (0.02) | 0.13 / 0.36 | 877 | 1.9e-4 | 10.87 | 4.33 | 1.57 | 0.40 / 4.21 | 474 / 356 |
-| ss_cold | 0.52 (0.02) | 0.13 / 0.36 | 751 | 1.8e-4 | 12.22 | 5.59 | 1.74 | 0.11 / 2.93 | 440 / 322 |
-| ff_hot | 0.94 (0.02) | 0.68 / 0.64 | 107,911 | 2.3e-2 | 10.52 | 3.82 | 1.50 | 26.3 / 24.5 | 481 / 375 |
-| sf_cold | 0.50 (0.02) | 0.12 / 0.36 | 751 | 1.5e-4 | 10.28 | 4.58 | 1.71 | 0.10 / 3.33 | 426 / 323 |
-| fs_hot | 0.79 (0.02) | 0.59 / 0.67 | 107,911 | 2.6e-2 | 11.89 | 4.58 | 1.57 | 12.1 / 12.0 | 512 / 383 |
+| tt | 0.53 (0.02) | 0.12 / 0.36 | 877 | 2.1e-4 | 11.86 | 3.75 | 1.32 | 0.96 / 5.03 | 406 / 354 |
+| ss_cold | 0.52 (0.02) | 0.13 / 0.36 | 751 | 2.0e-4 | 13.09 | 5.26 | 1.58 | -0.08 / 3.46 | 378 / 320 |
+| ff_hot | 0.93 (0.02) | 0.68 / 0.66 | 107,911 | 2.4e-2 | 11.20 | 3.21 | 1.24 | 35.5 / 49.7 | 406 / 355 |
+| sf_cold | 0.50 (0.02) | 0.13 / 0.36 | 751 | 1.7e-4 | 11.09 | 4.20 | 1.51 | -0.05 / 3.94 | 368 / 321 |
+| fs_hot | 0.61 (0.02) | 0.56 / 0.69 | 107,911 | 2.8e-2 | 12.90 | 3.80 | 1.27 | 20.2 / 23.0 | 433 / 373 |
 
 The armed time runs from the cathode arming to gate closing at pixel 7, and the dead time and the
 droop currents come from the extracted strip. No bit flipped at a read in the Monte Carlo at any

@@ -132,7 +132,7 @@ At 0.5 ns, with the present pixel and gate generator, a run took about 15,000 it
 
 **Trim and wake edges off with a 1 ns step.** With a 1 ns step the wake bench at sf_cold put one window 0.12 ns early, so the wake-up time jumped from 647 to 847 ns. Trim runs stopped at ff, 1.32 V, 3.6 V, -40 C, at tt with trig 7.5 ns off the clock and in five of eight tt mismatch samples, and at one code moved pixel 7 by up to 86 ps (ff_hot, code 8). The ramps' inverters sit on nodes of a few fF, so the largest step sets each stage's error. At 0.5 ns those trim runs go through and the windows came within 40 ps of a 0.25 ns run; the note below finds that the step was not what set the error.
 
-**Edges moved with the placement of time points.** At ss_cold the trim bench landed at 4.855 ns and at ss, 105 C at 4.791 ns, the wake bench at ss_cold put its first window 215 ps early or stopped, and one code's window moved by up to 61 ps from one trigger to the next (trim, ss_cold, code 34, schematic with the extracted strip, clean-clone run at a4abc8c, 2026-12-21). The step crossed the ramp inverters' switching in strides of 0.3 to 0.5 ns: ngspice's truncation check never asks a charge to be closer than reltol times chgtol, and its 1e-14 C is more than any node of the column holds, so no node ever cut the step. The gate_step bench missed it, as halving the step moved the edge by 3 ps while the tolerance alone moved it by 25 ps (tt, code 14). With 1e-15 C for every deck the same window repeats within 15 ps, the code-40 window of that search moved from 4.611 to 4.713 ns, ss_cold lands at 4.953 ns and ss, 105 C at 4.944 ns, the wake's first window sits 62 ps early at ss_cold, and the column at sf_cold sample 3 and trigger_admission at tt, which had stopped, run through (dev runs, 2026-12-21). At 1e-15 C an edge still sat 10 ps from a run at half the step and 1e-17 C, so the trim, wake and admission decks take 1e-16 C, and the gate_step bench now holds them against half the step and a tenth of that (1.15 ps at tt). A column run costs 1.5 times as much (51 to 76 s at tt) and a trim run 1.8 to 2.3 times.
+**Edges moved with the placement of time points.** At ss_cold the search landed at 4.855 ns and at ss, 105 C at 4.791 ns, the wake's first window at ss_cold came 215 ps early, and one code's window moved by up to 61 ps from one trigger to the next (trim, ss_cold, code 34, clean-clone run at a4abc8c, 2026-12-21). The step crossed the ramp inverters' switching in strides of 0.3 to 0.5 ns: ngspice's truncation check never asks a charge to be closer than reltol times chgtol, and its 1e-14 C is more than any node of the column holds. gate_step missed it, as halving the step moved the edge 3 ps while the tolerance alone moved it 25 ps. With 1e-15 C in every deck the same window repeats within 15 ps and ss_cold lands at 4.953 ns (dev runs, 2026-12-21); at 1e-15 C an edge still sat 10 ps from a run at half the step and 1e-17 C, so the trim, wake and admission decks take 1e-16 C, and gate_step now holds them against half the step and a tenth of that (0.71 ps at tt, clean-clone run at 1685de0). Column runs take 1.5 times as long and trim runs 1.8 to 2.3 times.
 
 **Power-down run stopped after the wake at ff_hot.** The pd_current bench (ff_hot, schematic) stopped with 'timestep too small' at 519 ns at node vref, which the deck drove through 1 kOhm with no capacitance. vref now carries the column bench's 20 fF wire.
 
@@ -152,7 +152,7 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 
 **Bench SPAD resting on its own knee.** The bench SPAD took its current as max(v - 12, 0) / 1k and set its latch on v(cath, anode) > 12 V, and an unarmed pixel clamps its cathode at 0 V, which is exactly 12 V across the junction. ngspice cut its step to nothing there (the patterns run at fs_hot sample 2 at 665.8 ns), and an avalanche held up by the arming device crawled through the hard 100 uA hold level (early_hit deck, fs, 1.08 V, -40 C: no progress past 35.78 ns in 10 minutes). The model is now smooth: a 5 mV knee, a photon that sets the latch only above 0.5 V of excess bias, and a hold term gated by the state's own sigmoid, so the off state cannot fire by itself. The first smooth version overflowed in the operating point (fs_hot samples 1, 3 and 5), so the excess bias is bounded at 100 V. The spad_check bench held its known answers (fires, quenches in 117 ps at 94.6 uA, recovers in 9.95 ns, ignores a photon when unarmed; 136 ps, 92.5 uA and 9.98 ns at tt with the 20 ps state of the note 'Column runs stopped as a photon set the bench SPAD'), fs_hot sample 2 reads both patterns with 415.9 mV of margin, and a column with every hit inside the arming pulse runs in 89 to 94 s at ff_hot and sf_cold (column and column_arm_photons, schematic with the extracted strip, 2026-12-21).
 
-**Stops as a window closes (open).** With the smooth SPAD, trim runs still stopped 17.8 to 18.6 ns after a search trigger (ff_hot, seed 4242: sample 5 at 1768.50 ns and phase 2.5 at 1768.21 ns, 'cause unrecorded'), and one column run stopped 0.8 ns after sae rose in a read (fs_hot sample 6 at 1197.74 ns). Each stop repeats from its own folder, on the first step into the window latch's flip while win falls into the co-simulated logic, or while the sense amplifier's latch drives hit into it. Tying the logic's win input to 0 V, or a bridge on win that fed nothing, carried the trim run through; the logic's outputs did not change in that stretch. A kit buffer on every logic input moved the stop to other samples and was reverted; squaring the latch-clear ramp with two inverters (kept, see below) did the same. With the charge tolerance of the note 'Edges moved with the placement of time points', the power bench's column deck, then the one co-simulated deck at a 1 ns step, stopped at tt at 718.77 ns, 18.8 ns after a trigger, on the step into the window latch's flip: clr had fallen to 1.11 V and qb had not moved (power, tt, schematic with the extracted strip, rerun alone, 2026-12-21). The same deck at 1e-16 C, or at the 0.5 ns step of every other co-simulated deck, runs through, and it now steps 0.5 ns. The cause inside the co-simulation is still not found. With the 20 ps SPAD state every column, trim and power run of the clean-clone run at 1685de0 went through, but the wake deck at ff_hot stopped at 1018.59 ns, 18.6 ns after a trigger, on the same step: clr at 1.23 V, qb at -0.001 V, win still high, no output of the logic due (wake, ff_hot, schematic with the extracted strip, 2026-12-21). Rerun from its folder it stops at the same time point; with hysteresis of 0.4 to 0.6 vdd on the logic's input bridges it stops there too; with the logic's win input tied to 0 V it runs through. So the stop needs win's edge to enter the co-simulation on that step, and the logic does nothing with win there but register it on its gated clock.
+**Stops as a window closes (open).** Runs stop with 'timestep too small' ('cause unrecorded') 17.8 to 18.8 ns after a trigger, on the first step into the window latch's flip as clr falls, with win still high and no output of the logic due: trim at ff_hot under seed 4242 (1768.50 ns), the power deck at tt at a 1 ns step (718.77 ns), and the wake deck at ff_hot (1018.59 ns, clean-clone run at 1685de0, 2026-12-21). Each repeats from its own folder. Tying the logic's win input to 0 V carries the same deck through; hysteresis of 0.4 to 0.6 vdd on the logic's input bridges does not, nor did a kit buffer on every logic input or squaring the latch-clear ramp (kept, see the note on the trim runs at tt below). So the stop needs win's edge to enter the co-simulation on that step, though the logic only registers win on its gated clock. The power deck now steps 0.5 ns as every other co-simulated deck does; the wake stop stays in signoff/pending.
 
 **Column runs stopped as a photon set the bench SPAD.** With the charge tolerance of the note 'Edges moved with the placement of time points', 6 of 40 patterns runs stopped with 'timestep too small' (clean-clone run at be6a3d5, 2026-12-21): tt sample 4 at 1009.72 ns, 0.03 ns into pixel 5's photon, with the SPAD's state at 0.0004, fs_hot samples 2 and 3 at photons too, ss_cold sample 5 and ff_hot sample 6 as the window closed, and sf_cold sample 5 in its operating point. The SPAD's latch state had a 5 ps time constant behind a sigmoid of gain 10, so it regenerated in about 0.6 ps, far faster than an avalanche builds up. With a 20 ps state (and the hold threshold at 0.12 V, so the avalanche still ends near 93 uA at tt, spad_check) those five transient runs read both patterns with 341 to 419 mV of margin (reruns of the same decks, 2026-12-21), and sf_cold sample 5 found its operating point in a fresh run.
 
