@@ -39,7 +39,7 @@ and a 1 kOhm series resistance, fired by photon events and quenched when its cur
 | Gate generator | cells/kiln_gate_gen.sp | iref switch and mirror, 6-bit binary-weighted DAC, a delay line of current-starved ramp stages (clamp release, arming and the latch clear, each a starved current discharging a MIM ramp into an inverter), a window end and an arming-pulse stage starved from the iref pin, so that neither follows the trim, the window latch and a latch that records when the arm driver has turned on, level shifters and hv drivers for arm_hb, off_h and vq, gate driver, vcas replica, forcing of the closed state by pd and rst_n |
 | Replica | cells/kiln_replica.sp | one more pixel front end beyond pixel 7, never fired; its sense inverter, buffered by two inverters onto the return wire, tells the sampler when the far end is armed |
 | Sampler | cells/kiln_sampler.sp | arbiter of two cross-coupled NOR gates between the replica's edge and ref, ref taken through a copy of the replica's readout, and an output latch open while ref is high |
-| Strip | cells/kiln_strip.sp, tools/draw_strip.py | pixels 0 to 3 and the sense amplifier, drawn by a gdstk script (20 x 177.5 um) and simulated as extracted |
+| Strip | cells/kiln_strip.sp, tools/draw_strip.py | pixels 0 to 3 and the sense amplifier, drawn by a gdstk script (20 x 179.9 um) and simulated as extracted |
 | Column | cells/kiln_column.sp | the top level: strip, pixels 4 to 7, gate generator, replica, sampler and the wire loads of the upper column |
 | Power switch | cells/kiln_power_switch.sp | hv PMOS header from vdd to vdd_sw, its level shifter to vddh and gate driver, 5.4 pF cap_cmim decoupling |
 | Control logic | rtl/kiln_control.sv, rtl/kiln_always_on.sv, rtl/kiln_switched.sv | always-on part on vdd (code and cal_err, pd and reset synchroniser, header control, isolation of every switched output) and switched part on vdd_sw (exposure and frame sequencing, read sequencer, trim search with a toggle handshake and time-out, wake-up hold-off, kit clock gate) |

@@ -402,4 +402,4 @@ The model's recovered rate against the applied one at every corner, with the 3% 
 
 ![Strip layout](strip_layout.png)
 
-The drawn strip: pixels 0 to 3 above the sense amplifier, 20 x 177.5 um.
+The drawn strip: pixels 0 to 3 above the sense amplifier, 20 x 179.9 um.

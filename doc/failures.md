@@ -174,7 +174,7 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 
 **Cathode swing pumped the stored hit.** On the extracted strip a stored hit rose 0.59 V in 10 us, leaving 29 mV of margin (retention bench, ff_hot), because the stk node ran 0.4 fF from the quench resistor's cathode contact. With the contacts at the far end of the row the hit rises 76 mV (357 mV of margin).
 
-**Bitline capacitance.** On Metal4 between two column lines the bitline carried 39 fF of wiring, and alone at the tile's edge it carries about 21 fF. Note that the drawn pixel is 36.6 um tall, so the column netlist's wire estimates for pixels 4 to 7, made for 20 um, are low.
+**Bitline capacitance.** On Metal4 between two column lines the bitline carried 39 fF of wiring, and alone at the tile's edge it carries about 21 fF. Note that the drawn pixel is 37.4 um tall (36.6 um before the wider memory stack), so the column netlist's wire estimates for pixels 4 to 7, made for 20 um, are low.
 
 ## Power domains
 
