@@ -134,6 +134,17 @@ def test_capture_start_takes_the_first_crossing_in_either_order():
     assert result == pytest.approx(5.099e-9, abs=0.02e-9)
 
 
+def test_trig_to_fall_takes_the_second_window():
+    table = bench()
+    index = round(30e-9 / STEP)
+    # the first window closes 0.2 ns later; the figure must not follow it
+    table["xcol.gate"][index + round(16e-9 / STEP):index + round(16.2e-9 / STEP)] = [VDD] * round(0.2e-9 / STEP)
+    assert window_end_check.trig_to_fall(table, VDD) == pytest.approx(16e-9, abs=STEP)
+    table["trig"] = [0.0] * len(table["trig"])
+    with pytest.raises(WaveformError):
+        window_end_check.trig_to_fall(table, VDD)
+
+
 def test_early_sweep_that_never_stores_fails():
     table = bench(early_level=lambda offset: VDD)
     with pytest.raises(WaveformError):

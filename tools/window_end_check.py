@@ -102,13 +102,14 @@ def early_hits(table, vdd):
 
 
 def trig_to_fall(table, vdd):
-    """Trig to gate falling in the first window."""
+    """Trig to gate falling in the second window, as the deck's own first run takes it: the first
+    window after the operating point closes about 60 ps later."""
     time = column(table, "time")
     trigs = crossings(time, column(table, "trig"), vdd / 2)
     falls = crossings(time, column(table, "xcol.gate"), vdd / 2, rising=False)
-    if not trigs or not [moment for moment in falls if moment > trigs[0]]:
-        raise WaveformError("no gate fall after a trig edge")
-    return min(moment for moment in falls if moment > trigs[0]) - trigs[0]
+    if len(trigs) < 2 or not [moment for moment in falls if moment > trigs[1]]:
+        raise WaveformError("no gate fall after a second trig edge")
+    return min(moment for moment in falls if moment > trigs[1]) - trigs[1]
 
 
 def capture_start(found, level):

@@ -201,20 +201,23 @@ The window_end bench holds the column at code 32 and steps photons on the schema
 memory is read against the level that shares the column's own bitline (44 to 46 fF, probed in the
 same run) down to vref. The capture's start and end are the photon times at which the stored
 level crosses that read level, and its width is their difference; the blur is the span of photon
-times whose memory ends within 100 mV of that level. Figures from the run named under Performance, schematic with the extracted strip; the trim bench's window_edges rows read the same
-edges at the searched code through dout.
+times whose memory ends within 100 mV of that level. The bench's runs are those of the run named under Performance (schematic with the extracted
+strip), with the end taken from gate's fall in the second window, as the deck's own first run
+takes it, since the first window after the operating point closes about 60 ps later (the same
+bench rerun after that change to its check, 2026-12-21). The trim bench's window_edges rows read
+the same edges at the searched code through dout.
 
 | Corner | Start of capture after trig (ns) | End of capture after trig (ns) | Capture width (ns) | Last stored hit before gate falls (ps) | Blur (ps) | Trig to gate falling (ns) |
 |---|---|---|---|---|---|---|
-| tt | 4.10 | 15.37 | 11.27 | 706 | 104 | 16.01 |
-| ss_cold | 4.79 | 17.00 | 12.22 | 1143 | 186 | 18.08 |
-| ff_hot | 3.58 | 14.42 | 10.84 | 532 | 67 | 14.93 |
-| sf_cold | 4.14 | 14.43 | 10.29 | 945 | 157 | 15.32 |
-| fs_hot | 4.26 | 16.74 | 12.47 | 605 | 78 | 17.31 |
+| tt | 4.10 | 15.31 | 11.21 | 706 | 104 | 16.01 |
+| ss_cold | 4.79 | 16.93 | 12.15 | 1143 | 186 | 18.08 |
+| ff_hot | 3.58 | 14.40 | 10.82 | 532 | 67 | 14.93 |
+| sf_cold | 4.14 | 14.38 | 10.24 | 945 | 157 | 15.32 |
+| fs_hot | 4.26 | 16.70 | 12.44 | 605 | 78 | 17.30 |
 
 The start is read on a 100 ps grid and interpolated between a full and an empty memory, so it
 holds to about 50 ps. At code 32 the edge is not at 5.0 ns; the width is the figure that carries
-over to the searched code, since both edges follow the same delay line. It is 10.3 to 12.5 ns
+over to the searched code, since both edges follow the same delay line. It is 10.2 to 12.4 ns
 against the specification's 10 ns window. A hit 1 ns before gate falls reads empty at ss_cold
 (150 mV on the wrong side), because the stack empties the memory in about 1.1 ns there; no row
 asks for it, and the trim bench's hit 1 ns before the nominal end (14.0 ns) is stored at every
