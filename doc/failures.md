@@ -156,7 +156,9 @@ The next lever is the 480 ns wake-up hold-off at the start of every co-simulated
 
 **Column runs stopped as a photon set the bench SPAD.** With the charge tolerance of the note 'Edges moved with the placement of time points', 6 of 40 patterns runs stopped with 'timestep too small' (clean-clone run at be6a3d5, 2026-12-21): tt sample 4 at 1009.72 ns, 0.03 ns into pixel 5's photon, with the SPAD's state at 0.0004, fs_hot samples 2 and 3 at photons too, ss_cold sample 5 and ff_hot sample 6 as the window closed, and sf_cold sample 5 in its operating point. The SPAD's latch state had a 5 ps time constant behind a sigmoid of gain 10, so it regenerated in about 0.6 ps, far faster than an avalanche builds up. With a 20 ps state (and the hold threshold at 0.12 V, so the avalanche still ends near 93 uA at tt, spad_check) those five transient runs read both patterns with 341 to 419 mV of margin (reruns of the same decks, 2026-12-21), and sf_cold sample 5 found its operating point in a fresh run.
 
-**Missed hit at ss_cold under a second draw (open).** With the smooth SPAD, ss_cold seed 4242 sample 6 read one bit wrong (pixel 0, drawn): the avalanche quenched near 0.1 V, the cathode sat at 0.18 to 0.34 V and the sense node dipped only to 0.24 V, so det never set (column, schematic with the extracted strip, 2026-12-21). The old model re-fired for the whole 0.2 ns photon and held the cathode at 0.03 V, which stored the hit. The sense inverter and keeper against the cascode at 1.08 V and -40 C are marginal under mismatch.
+**Second draw after the tolerance and SPAD changes.** With seed 4242 and 8 samples at ss_cold and ff_hot (outside CI, 2026-12-21, schematic with the extracted strip) the column reads both patterns in 16 of 16 runs with 338.6 to 341.6 mV (ss_cold) and 406.9 to 410.6 mV (ff_hot) of margin, and the trim search lands at 4.907 to 4.954 ns (ss_cold) and 4.986 to 5.070 ns (ff_hot), all inside gate_delay_margin's 4.90 to 5.10 ns, with no stop. The configuration's own draw misses at ff_hot sample 1 (5.109 ns, see the LSB note).
+
+**Missed hit at ss_cold under a second draw (closed by the second-draw runs above).** With the smooth SPAD, ss_cold seed 4242 sample 6 read one bit wrong (pixel 0, drawn): the avalanche quenched near 0.1 V, the cathode sat at 0.18 to 0.34 V and the sense node dipped only to 0.24 V, so det never set (column, schematic with the extracted strip, 2026-12-21). The old model re-fired for the whole 0.2 ns photon and held the cathode at 0.03 V, which stored the hit. The sense inverter and keeper against the cascode at 1.08 V and -40 C are marginal under mismatch.
 
 **Trim runs stopped at tt as the window latch cleared.** With the latch clear starved from the iref pin by one unit, its ramp fell at about 0.2 V/ns into the window latch, and the nominal trim run at tt stopped with 'timestep too small' at 1520.6 ns, 20.5 ns after a search trigger, and tt sample 8 at 1070.2 ns (clean-clone run, 2026-12-21). Two inverters now square the ramp before it clears the latch, and the same tt run reaches its end (code 13, 5.042 ns, trim bench, schematic with the extracted strip).
 
