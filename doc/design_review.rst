@@ -289,3 +289,9 @@ edge, and the first window after a wake-up. The cases below each changed a circu
      - A charge tolerance of 1e-15 C in every deck and 1e-16 C in the decks whose figures are edges;
        the same window then repeats within 15 ps and ss_cold lands inside the margin.
      - gate_delay_resolution, against half the step and a tenth of the tolerance
+   * - R3.12
+     - The documents did not say that a held code places the edge only near its search's temperature
+       and vdd.
+     - minor
+     - Datasheet and README tell the host to search again after either changes.
+     - none (documents only)

@@ -58,7 +58,9 @@ arbiter that tells which came first, the replica's edge on the return wire or re
 5.0 ns after trig. ref reaches it through a copy of the replica's sense inverter, buffers and wire
 load, so the two paths follow each other over the corners, and the level shifters, drivers, wires
 and the arming device are all inside the loop. The search runs six trials from the top bit, each
-taking the arbiter's decision only after a toggle handshake from the ref domain.
+taking the arbiter's decision only after a toggle handshake from the ref domain. The searched code
+places the edge only near the temperature and vdd at which the search ran, so the host searches
+again after either has changed.
 
 The gate generator takes en from the logic through a latch that is open while trig is low and held
 from trig's edge, and fires its one-shot three inverters after that, so a trig edge is admitted or

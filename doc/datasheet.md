@@ -48,7 +48,8 @@ bit. Each sets a bit, waits for the DAC to settle, and arms a capture of the sam
 which the logic takes only after a toggle from the ref domain has passed its synchroniser. The search
 ends with busy falling and the code on code[5:0]. If no decision comes within four trigger periods,
 the search keeps the code it had before and raises cal_err. The code is held through power-down, so
-one search serves a whole burst.
+one search serves a whole burst while temperature and vdd stay near the values at which it ran. At
+a held code the edge moves with both, so the host repeats the search after either has changed.
 
 An exposure starts with a pulse on frame. The logic resets every memory with the triggers shut out,
 then admits triggers. Each admitted trigger opens one window at every pixel, and any detection inside
