@@ -187,7 +187,8 @@ Review of the signed-off column
 
 With every locked row built, the column was run again with inputs its benches had not used: a second
 mismatch draw, photons during the arming pulse and at the window's edges, en turning near a trig
-edge, and the first window after a wake-up. The cases below each changed a circuit or a bench.
+edge, and the first window after a wake-up. The cases below each changed a circuit, a bench or the
+documents.
 
 .. list-table::
    :header-rows: 1
